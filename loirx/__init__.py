@@ -1,0 +1,1 @@
+"""LOIRX receive channel: measurements and model."""

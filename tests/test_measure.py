@@ -1,0 +1,154 @@
+# -----------------------------------------------------------------------------
+#  test_measure.py    Known answers for the waveform measurements
+# -----------------------------------------------------------------------------
+
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from loirx import echo, measure
+
+CASES = pathlib.Path(__file__).parent / "cases"
+F = 2.4e6
+
+
+def uneven_time(stop, seed=1):
+    """An uneven time grid, as ngspice's variable step gives."""
+    steps = np.random.default_rng(seed).uniform(0.5e-9, 3e-9, int(stop / 1e-9))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= stop]
+
+
+# Tone fit
+
+def test_fit_recovers_amplitude_and_phase_on_a_ramp():
+    time = uneven_time(4e-6)
+    value = 0.8 + 2e3 * time + 3e-3 * np.sin(2 * math.pi * F * time + 0.7)
+    amplitude, phase, offset, slope = measure.fit_tone(time, value, F, 1e-6, 1e-6 + 4 / F)
+    assert amplitude == pytest.approx(3e-3, rel=1e-3)
+    assert phase == pytest.approx(0.7, abs=1e-3)
+    assert slope == pytest.approx(2e3, rel=1e-3)
+
+
+def test_ramp_is_not_counted_as_signal():
+    # A drift of 0.85 mV over four cycles beside a 0.1 mV tone.
+    time = uneven_time(4e-6)
+    span = 4 / F
+    value = 0.85e-3 * time / span + 1e-4 * np.sin(2 * math.pi * F * time)
+    amplitude, _, _, _ = measure.fit_tone(time, value, F, 1e-6, 1e-6 + span)
+    assert amplitude == pytest.approx(1e-4, rel=1e-2)
+
+
+def test_gain_and_delay_of_an_inverting_channel():
+    time = uneven_time(9e-6)
+    delay = 30e-9
+    source = 2e-4 * np.sin(2 * math.pi * F * time)
+    output = 0.9 - 2e-3 * np.sin(2 * math.pi * F * (time - delay)) + 1e3 * time
+    gain, found = measure.echo_gain_db(time, source, output, F, 6e-6, 6e-6 + 4 / F,
+                                       inverting=True)
+    assert gain == pytest.approx(20.0, abs=0.01)
+    assert found == pytest.approx(delay, abs=1e-9)
+
+
+def test_inversion_flag_changes_the_delay_by_half_a_period():
+    time = uneven_time(9e-6)
+    source = 2e-4 * np.sin(2 * math.pi * F * time)
+    output = -2e-3 * np.sin(2 * math.pi * F * time)
+    _, plain = measure.echo_gain_db(time, source, output, F, 6e-6, 6e-6 + 4 / F)
+    _, inverted = measure.echo_gain_db(time, source, output, F, 6e-6, 6e-6 + 4 / F,
+                                       inverting=True)
+    assert plain == pytest.approx(0.5 / F, abs=1e-9)
+    assert inverted == pytest.approx(0.0, abs=1e-9) or inverted == pytest.approx(1 / F, abs=1e-9)
+
+
+def test_gain_is_not_symmetric_in_its_arguments():
+    time = uneven_time(9e-6)
+    small = 1e-4 * np.sin(2 * math.pi * F * time)
+    large = 1e-3 * np.sin(2 * math.pi * F * time)
+    up, _ = measure.echo_gain_db(time, small, large, F, 6e-6, 6e-6 + 4 / F)
+    down, _ = measure.echo_gain_db(time, large, small, F, 6e-6, 6e-6 + 4 / F)
+    assert up == pytest.approx(20.0, abs=0.01)
+    assert down == pytest.approx(-20.0, abs=0.01)
+
+
+def test_window_outside_the_trace_fails():
+    time = uneven_time(2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_tone(time, np.zeros_like(time), F, 1e-6, 3e-6)
+
+
+# Edges and recovery
+
+def test_first_crossing_picks_the_right_edge():
+    time = np.linspace(0, 10e-9, 11)
+    value = np.array([0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8, 0, 0, 0], float)
+    assert measure.first_crossing(time, value, 0.9) == pytest.approx(1.5e-9)
+    assert measure.first_crossing(time, value, 0.9, rising=False) == pytest.approx(3.5e-9)
+
+
+def test_no_edge_fails():
+    time = np.linspace(0, 1e-6, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(time, np.zeros_like(time), 0.9)
+
+
+def test_recovery_of_a_settling_output():
+    time = uneven_time(9e-6)
+    output = 0.8 + 4e-3 * np.exp(-time / 1e-6)
+    value = measure.recovery_mv(time, output, 4e-6, 7e-6, 7.3e-6)
+    expected = 4.0 * (math.exp(-4) - math.exp(-7.15))
+    assert value == pytest.approx(expected, rel=2e-2)
+
+
+def test_recovery_sign_does_not_matter():
+    time = uneven_time(9e-6)
+    up = measure.recovery_mv(time, 0.8 + 3e-3 * (time > 5e-6), 4e-6, 7e-6, 7.3e-6)
+    down = measure.recovery_mv(time, 0.8 - 3e-3 * (time > 5e-6), 4e-6, 7e-6, 7.3e-6)
+    assert up == pytest.approx(3.0, rel=1e-6)
+    assert down == pytest.approx(3.0, rel=1e-6)
+
+
+# Trace files
+
+@pytest.mark.parametrize("name", ["echo_garbled.txt", "echo_short_row.txt"])
+def test_garbled_trace_file_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_traces(CASES / name)
+
+
+def test_missing_trace_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_traces(CASES / "no_such_file.txt")
+
+
+def test_missing_column_fails_in_the_echo_figures():
+    traces = measure.read_traces(CASES / "echo_no_vs.txt")
+    with pytest.raises(measure.MeasureError):
+        echo.figures(traces, 0.9)
+
+
+def test_echo_command_fails_on_a_garbled_file(capsys):
+    assert echo.main([str(CASES / "echo_garbled.txt")]) == 1
+
+
+def test_echo_figures_on_a_synthetic_frame(tmp_path):
+    time = uneven_time(11e-6)
+    start = 1e-6
+    tx = 1.8 * ((time > start) & (time < start + 1.6667e-6)
+                & (np.sin(2 * math.pi * F * (time - start)) > 0))
+    echo_at = start + 5.84e-6
+    burst = (time > echo_at) & (time < echo_at + 4 / F)
+    vs = 2e-4 * np.sin(2 * math.pi * F * (time - echo_at)) * burst
+    out = 0.75 - 10 ** (19 / 20) * np.interp(time - 25e-9, time, vs)
+    out = out + 2e-3 * np.exp(-(time - start) / 0.8e-6) * (time > start)
+    path = tmp_path / "echo.txt"
+    np.savetxt(path, np.column_stack([time, tx, vs, out]),
+               header="time v(tx) v(vs) v(out)", comments="")
+    result = echo.figures(measure.read_traces(path), 0.9)
+    assert result["gain_db"] == pytest.approx(19.0, abs=0.1)
+    assert result["delay_ns"] == pytest.approx(25.0, abs=2.0)
+    check = 2e-3 * math.exp(-(1.6667e-6 + 2.5e-6) / 0.8e-6)
+    reference = 2e-3 * math.exp(-(5.84e-6 - 0.15e-6) / 0.8e-6)
+    assert result["recovery_mv"] == pytest.approx(1e3 * (check - reference), rel=0.05)

@@ -1,0 +1,60 @@
+v {xschem version=3.4.5 file_version=1.2
+* ----------------------------------------------------------------------
+* loirx_sw1.sch  PMUT input switch, series and shunt
+* ----------------------------------------------------------------------
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} 40 -400 0 0 {name=p1 lab=pmut}
+C {devices/iopin.sym} 40 -360 0 0 {name=p2 lab=lna_in}
+C {devices/ipin.sym} 40 -320 0 0 {name=p3 lab=ser_g}
+C {devices/ipin.sym} 40 -280 0 0 {name=p4 lab=shu_g}
+C {devices/iopin.sym} 40 -240 0 0 {name=p5 lab=vss}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -300 0 0 {name=Mseries
+W=16
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -330 0 1 {name=l1 lab=pmut}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l2 lab=ser_g}
+C {devices/lab_pin.sym} 320 -270 0 1 {name=l3 lab=lna_in}
+C {devices/lab_pin.sym} 320 -300 0 1 {name=l4 lab=vss}
+T {Series 16/0.5, four 4 um fingers.
+343 ohm worst, at fs 85 C with a 3.0 V gate and the
+channel at 1.0 V, against the 400 ohm noise limit.
+Every extra micron adds about 2.4 fF at the LNA input.} 380 -340 0 0 0.3 0.3 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -100 0 0 {name=Mshunt
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -130 0 1 {name=l5 lab=pmut}
+C {devices/lab_pin.sym} 280 -100 0 0 {name=l6 lab=shu_g}
+C {devices/lab_pin.sym} 320 -70 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 320 -100 0 1 {name=l8 lab=vss}
+T {Shunt 4/0.5, 760 ohm at ss 85 C with a 3.0 V gate.
+Kept narrow because it is off while receiving and its
+drain junction and overlap load pmut.} 380 -140 0 0 0.3 0.3 {}
