@@ -7,6 +7,8 @@
 module loirx_seq #(
     parameter int BURST_PERIODS = 4,
     parameter int HALF_PERIOD   = 4,
+    parameter int SHUNT_CYCLES  = 6,
+    parameter int SERIES_CYCLES = 8,
     parameter int SETTLE_CYCLES = 38,
     parameter int RX_CYCLES     = 192
 ) (
@@ -20,9 +22,12 @@ module loirx_seq #(
 );
 
     // Frame events, in cycles from the first burst edge
+    // The shunt holds the inner electrode until the PMUT's ring has decayed
+    // below about 0.45 V, and the series switch closes 2 us ahead of the
+    // recovery check so that its own step ring dies out. SW2 opens last.
     localparam int BurstEnd  = 2 * HALF_PERIOD * BURST_PERIODS;
-    localparam int ShuntOff  = BurstEnd + 2;
-    localparam int SeriesOn  = BurstEnd + 4;
+    localparam int ShuntOff  = BurstEnd + SHUNT_CYCLES;
+    localparam int SeriesOn  = BurstEnd + SERIES_CYCLES;
     localparam int ResetOff  = BurstEnd + SETTLE_CYCLES;
     localparam int ResetOn   = ResetOff + RX_CYCLES;
     localparam int SeriesOff = ResetOn + 2;

@@ -1,0 +1,99 @@
+* -----------------------------------------------------------------------------
+*  loop.spice    LNA loop gain, receive and reset states
+* -----------------------------------------------------------------------------
+
+.include $ROOT/spice/loirx_rx.spice
+.include $ROOT/benches/pmut.spice
+
+* Supplies
+vdd   vdd       0 {vdd}
+vhv   vddhv     0 {vddhv}
+vsh   shunt_on  0 0
+vse   series_on 0 {vdd}
+von   reset_closed 0 {vdd}
+voff  reset_open   0 0
+
+* Four channels
+* The loop is cut at lna_out, whose impedance is far below its load's.
+* xgain_* have lna_in driven, which gives the LNA's gain A with its real
+* load. xreturn_* have lna_out driven, which gives the return path from
+* lna_out to lna_in through Cf, the LNA's own Cgd and, when closed, SW2.
+* The loop gain is T = -A * return. Each channel has its own PMUT
+* electrodes and sampling load.
+xgain_rx     vdd vddhv 0 inner_grx out_grx shunt_on series_on voff_n loirx_rx
+xreturn_rx   vdd vddhv 0 inner_rrx out_rrx shunt_on series_on voff_n loirx_rx
+xgain_rs     vdd vddhv 0 inner_grs out_grs shunt_on series_on von_n  loirx_rx
+xreturn_rs   vdd vddhv 0 inner_rrs out_rrs shunt_on series_on von_n  loirx_rx
+rvoff voff_n reset_open   1
+rvon  von_n  reset_closed 1
+
+xe_grx 0 inner_grx outer_grx 0 loirx_pmut_electrodes
+xe_rrx 0 inner_rrx outer_rrx 0 loirx_pmut_electrodes
+xe_grs 0 inner_grs outer_grs 0 loirx_pmut_electrodes
+xe_rrs 0 inner_rrs outer_rrs 0 loirx_pmut_electrodes
+rtx_grx outer_grx 0 200
+rtx_rrx outer_rrx 0 200
+rtx_grs outer_grs 0 200
+rtx_rrs outer_rrs 0 200
+cl_grx out_grx 0 1p
+cl_rrx out_rrx 0 1p
+cl_grs out_grs 0 1p
+cl_rrs out_rrs 0 1p
+
+* Reference LNA bias
+* A fifth channel in reset gives the trip point, which every drive sits on.
+xref  vdd vddhv 0 inner_ref out_ref shunt_on series_on von_n loirx_rx
+xe_ref 0 inner_ref outer_ref 0 loirx_pmut_electrodes
+rtx_ref outer_ref 0 200
+cl_ref out_ref 0 1p
+
+* Drives
+* Each drive is the trip point plus AC. The receive return channel's
+* lna_in is held at the trip point through 1 GH, which resonates near
+* 10 Hz, far below the 100 kHz start of the sweep.
+etrip  trip 0 xref.lna_out 0 1
+vg_rx  xgain_rx.lna_in    trip dc 0 ac 1
+vr_rx  xreturn_rx.lna_out trip dc 0 ac 1
+vg_rs  xgain_rs.lna_in    trip dc 0 ac 1
+vr_rs  xreturn_rs.lna_out trip dc 0 ac 1
+lhold  xreturn_rx.lna_in  trip 1G
+
+.control
+op
+let trip_v = v(trip)
+let bias_error_mv = 1e3 * (v(xgain_rx.lna_out) - v(xgain_rx.lna_in))
+print trip_v bias_error_mv
+
+ac dec 40 100k 10g
+let t_rx = -v(xgain_rx.lna_out) * v(xreturn_rx.lna_in)
+let t_rs = -v(xgain_rs.lna_out) * v(xreturn_rs.lna_in)
+let a_open = abs(v(xgain_rx.lna_out))
+let t_rx_db = db(t_rx)
+let t_rs_db = db(t_rs)
+let t_rx_deg = 180 / pi * cph(t_rx)
+let t_rs_deg = 180 / pi * cph(t_rs)
+
+* Receive loop
+meas ac a_lna find a_open at=2.4meg
+meas ac t0_db find t_rx_db at=2.4meg
+meas ac t_peak_db max t_rx_db
+if t_peak_db lt 0
+  echo "receive loop gain never reaches one, so it has no unity crossing"
+  let pm_receive_deg = 180
+  let gm_receive_db = -t_peak_db
+  print pm_receive_deg gm_receive_db
+else
+  meas ac f_rx when t_rx_db=0 fall=last
+  meas ac phase_rx find t_rx_deg at=f_rx
+  let pm_receive_deg = 180 + phase_rx
+  print pm_receive_deg
+end
+
+* Reset loop
+meas ac t_reset_db find t_rs_db at=1meg
+meas ac f_reset when t_rs_db=0 fall=last
+meas ac phase_reset find t_rs_deg at=f_reset
+let pm_reset_deg = 180 + phase_reset
+print pm_reset_deg
+.endc
+.end
