@@ -38,9 +38,9 @@ channel at 1.0 V, against the 400 ohm noise limit.
 Every extra micron adds about 2.4 fF at the LNA input.} 380 -340 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -100 0 0 {name=Mshunt
-W=4
-L=0.5
-nf=1
+W=6
+L=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -55,6 +55,8 @@ C {devices/lab_pin.sym} 320 -130 0 1 {name=l5 lab=pmut}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l6 lab=shu_g}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l8 lab=vss}
-T {Shunt 4/0.5, 760 ohm at ss 85 C with a 3.0 V gate.
-Kept narrow because it is off while receiving and its
-drain junction and overlap load pmut.} 380 -140 0 0 0.3 0.3 {}
+T {Shunt 6/1 in two fingers, 980 ohm at ss_hot with a 3.0 V gate.
+L is 1 um because at 0.5 um the off shunt leaked 136 pA at ff_hot
+with pmut at the 1.0 V trip point (29 pA at 4/1), which drifted the
+floating input past the recovery limit. The shared middle drain halves
+the junction on pmut.} 380 -140 0 0 0.3 0.3 {}
