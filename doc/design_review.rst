@@ -1,0 +1,141 @@
+=======================
+LOIRX design review
+=======================
+
+1 Findings
+==========
+
+The plan of the channel was reviewed before any circuit was designed, and again after the first circuits existed. Each finding below gives the failing case, its severity, the fix, and the test or run that covers it. Figures were taken on 2026-12-22 from the leaf schematics with the channel's estimated wire loads, one bench at one corner, with the command given in section 2.
+
+.. list-table:: First round
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ``lna_in`` floats while receiving, and the 1 pS gmin on each of its junctions plus real leakage at 85 C rails the LNA against any weak hold, so AC figures would be taken at a bias the circuit never has.
+     - high
+     - The noise, ac and loop benches hold ``lna_in`` through 1 GH from a DC source at the operating point found by a first operating point, print ``v(lna_out) - v(lna_in)``, and give no figure beyond 20 mV.
+     - ``bias_error_mv`` of the noise, ac and loop benches, -0.11 to 0.02 mV over the five corners
+   * - R2
+     - The inverter's open-loop gain A falls as its overdrive rises, so the channel could lose its 18 dB at ff_hot.
+     - high
+     - Superseded by R16: A of 23 or more at ff_hot at L = 0.55 um, with the smallest Cf.
+     - A = 23.73 at ff_hot (``lna_open``), channel 18.85 dB at ff_hot (``ac``)
+   * - R3
+     - The kit's MIM is larger than its drawn area, 2 fF/um2 times (w + dw)(l + dw), so Cf was under-budgeted.
+     - high
+     - The MIM is the 1 x 1 um DRC minimum: 2.65 fF at tt and 3.2 fF at cap high by the kit formula. Cf, MIM plus the inverter's Cgd, is taken from simulation.
+     - Cf = 7.21 fF at ss_hot and 7.37 fF at fs_cold (both cap high), 6.18 fF at ff_hot (``lna_open``)
+   * - R4
+     - Flicker noise and part of the input capacitance were left out of the noise budget, and SW1's 4kTR was referred with a factor of one.
+     - high
+     - The LNA runs at 402 uA at tt, the whole input capacitance is counted by simulating the channel, and the noise bench restores the 5 V switch's thermal noise with tnoimod 0.
+     - LNA gate noise 3.83 nV/rtHz at ss_hot (``lna_open``), channel 7.68 uVrms at ss_hot (``noise``)
+   * - R5
+     - A plain NMOS follower from the lowest trip point leaves its sink in triode and loses 2 to 3 dB to body effect.
+     - high
+     - The follower is a native nfet_03v3_nvt, 30/0.5 um, biased at 40 uA by a res_high_po branch.
+     - Sink headroom 0.56 V and gain -1.05 dB at sf_cold, -1.22 dB at ss_hot (``buf_follow``)
+   * - R6
+     - The kit's ``fs`` section has slow NMOS and fast PMOS, the level shifter's worst contention with a 3.6 V rail, and no corner ran it.
+     - high
+     - The fs_cold corner runs at vddhv 3.6 V. The pull-downs are 4/0.5 um against 1/1 um pull-ups.
+     - Shifter into SW1 at fs_cold: 0.78 ns rising and 0.42 ns falling, full 3.6 V swing (``lshift_flip``), against 104 ns gaps
+   * - R7
+     - Minimum 1.8 V devices in SW2 were estimated at 10 nS off, which would relax the reset pedestal into the recovery window.
+     - high
+     - SW2 is a 0.42/0.5 um nfet_01v8 with a 0.42/0.5 um pfet_01v8_lvt and its own complement. Both devices sit far beyond cut-off at the trip point, so its leakage, not its length, sets the drift.
+     - Off conductance below 2e-7 nS at ff_hot, the solver's floor, and 0.24 pA into ``lna_in`` (``sw2_off``). The 10 nS estimate was not reproduced.
+   * - R8
+     - A peak-to-peak gain counts the output's drift as signal.
+     - high
+     - The echo gain is a least-squares fit of offset, slope, sine and cosine at 2.4 MHz to ``out`` and to ``vs``, with the output window shifted by the fitted delay.
+     - ``tests/test_measure.py``: a tone on a ramp, an inverting channel with a delay, both argument orders, garbled and short files
+   * - R9
+     - A model that takes only the LNA's input capacitance reads its SNR high while its gain error stays inside 1 dB.
+     - medium
+     - The model takes its capacitances from the channel netlist and prints its integrated noise beside the noise bench's.
+     - Not built yet, listed in ``signoff/pending``
+   * - R10
+     - Eleven echo runs at three minutes each exceed the CI budget on two cores.
+     - medium
+     - The echo run is budgeted at 90 s on one thread.
+     - 2.7 s of CPU time on one thread at ss_hot, and 7 s for the whole sign-off run on eight cores
+
+.. list-table:: Second round
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Only leaves were to be signed off, so the wiring between them was never checked or extracted, and a swap of ``ser_g`` and ``shu_g`` in the core would pass every leaf.
+     - high
+     - The drawn core ``loirx_rx`` becomes the listed block with its own analog configuration. The estimated wire loads stay until it is drawn.
+     - Not built yet, listed in ``signoff/pending``
+   * - R12
+     - The PMUT model's membrane was never driven by the burst, so ``vs`` was silent after it, and SW2 opening early would store the ring.
+     - high
+     - The membrane is driven by both electrodes by reciprocity, and SW2 opens 38 cycles after the burst end.
+     - Echo bench: ``ring_v`` of 1.36 V at the burst end, recovery row at every corner
+   * - R13
+     - Releasing the shunt 2 cycles after the burst lets the floating inner electrode follow the ring below ground.
+     - medium
+     - The shunt lets go 6 cycles after the burst end.
+     - Echo bench ``inner_float_min_v``: -0.44 V at tt, -0.36 V at ff_hot, -0.41 V at ss_hot
+   * - R14
+     - Closing the series switch steps the inner electrode by the trip point and rings the membrane again, which must die before the check.
+     - high
+     - The series switch closes 8 cycles after the burst end, 2.08 us before the check.
+     - Recovery row, 0.28 to 1.88 mV over the corners
+   * - R15
+     - The recovery budget counted SW2 alone, while every junction on the input leaks into the floating node.
+     - medium
+     - The off shunt was lengthened to L = 1 um (see the design failures). SW2 is sized for low leakage.
+     - Recovery 1.88 mV at ff_hot, the worst corner
+   * - R16
+     - With a 2 x 2 um MIM no inverter length meets both the gain row at ff_hot and the noise row at ss_hot.
+     - high
+     - L = 0.55 um, a 1 x 1 um MIM beside the inverter's own Cgd, and a follower of -1.3 dB or better.
+     - ``ac`` at ff_hot 18.85 dB, ``noise`` at ss_hot 7.68 uVrms, ``loop`` with no unity crossing
+   * - R17
+     - The input capacitance besides the LNA's gates was under-counted, and the gain at ff_hot fell to 18.1 dB.
+     - high
+     - The LNA takes 402 uA at tt and the buffer 44 uA, and the whole input is simulated.
+     - ``noise`` and ``ac`` benches at every corner
+   * - R18
+     - The gain spans more than the window between the 18 dB floor and the ring's ceiling across the crossings.
+     - high
+     - The 1 x 1 um MIM, with the floor taken at ff with cap high and the ceiling at sf with cap low.
+     - Corners: 18.85 to 21.81 dB. The crossings have not been run yet.
+   * - R19
+     - A 1 GH hold from ``lna_out`` to ``lna_in`` is a second feedback path with a 31 Hz resonance that any loop probe reads.
+     - medium
+     - The hold runs from ``lna_in`` to a DC source at its operating point. The loop bench cuts the loop at ``lna_out`` in two copies of the channel, one with ``lna_in`` driven and one with ``lna_out`` driven, so the return path counts Cgd.
+     - ``loop``: t0 of -7.06 dB at tt. By hand, A Cf / (C_INNER + Cp + Cf) with A and Cf from ``lna_open`` and Cp estimated at 220 fF gives -7.2 dB. The bench does not yet compute the formula from its own run.
+
+The two cases from a second reading of the plan match R11 (the core is not checked or extracted) and R12 (the PMUT rings after the burst). The first is listed as not built, and the second is fixed in the PMUT model and the frame.
+
+2 Commands
+==========
+
+Each block figure above was made by one bench at one corner:
+
+.. code-block:: text
+
+   signoff sim signoff/loirx.toml lna_open    --corner ff_hot
+   signoff sim signoff/loirx.toml lna_open    --corner ss_hot
+   signoff sim signoff/loirx.toml lna_open    --corner fs_cold
+   signoff sim signoff/loirx.toml buf_follow  --corner sf_cold
+   signoff sim signoff/loirx.toml lshift_flip --corner fs_cold
+   signoff sim signoff/loirx.toml sw2_off     --corner ff_hot
+
+The channel figures come from ``signoff run signoff/loirx.toml``. The echo run's CPU time was read with ``/usr/bin/time`` on the ss_hot run deck, with ngspice on one thread.

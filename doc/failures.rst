@@ -1,0 +1,52 @@
+=======================
+LOIRX design failures
+=======================
+
+Each failure met while designing the channel is kept here with its cause and fix. Figures are from one bench at one corner on the leaf schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Recovery 6.67 mV at ff_hot against 5 mV
+     - The off SW1 shunt (4/0.5 um nfet_g5v0d10v5) leaked 136 pA at 85 C with its drain on the inner electrode at the 1.0 V trip point, which drifted the floating input.
+     - Shunt made 6/1 um in two fingers. It leaks 29 pA per 4 um at L = 1 um, has 980 ohm at ss_hot, and the shared middle drain halves its junction on the electrode. Recovery is now 1.88 mV at ff_hot.
+   * - Burst at 4.8 MHz, frame events early, echo gain 7.7 dB
+     - The d_cosim input bridge had two thresholds, so a rising clock passed through an unknown level and Verilog saw two posedges.
+     - One threshold at vdd/2 on the input bridge.
+   * - LNA at 362 uA at tt, under the 370 uA floor
+     - The first cut kept the review's 11/27.5 um sizing.
+     - Both devices widened by 11%, to 12.2/30.6 um, for 402 uA.
+   * - A of 21.8 at ff_hot with a 0.5 um PMOS
+     - The PMOS output conductance dominates at ff_hot.
+     - Both devices kept at L = 0.55 um.
+   * - No noise gain from a 14/0.65 um NMOS
+     - Its 15 fF of extra gate raised the noise gain as much as its lower flicker noise saved (3.89 nV/rtHz at ss_hot).
+     - Kept at 12.2/0.55 um.
+   * - SW2 pedestal 34.6 mV at sf_cold
+     - The 1 um NMOS channel charge at the 0.70 V trip point, with the slow PMOS nearly off and unable to cancel it.
+     - NMOS shortened to L = 0.5 um. The pedestal in the SW2 bench is now 21 mV at sf_cold.
+   * - SW2 on resistance 1.25 Mohm at fs_cold
+     - Both standard-threshold 0.42 um devices sat below threshold at the 0.85 V trip point at -20 C.
+     - PMOS changed to pfet_01v8_lvt, 48 kohm at fs_cold.
+   * - Follower gain -1.34 dB at ss_hot
+     - The follower's own output conductance cost more than its body effect.
+     - Follower widened to 30/0.5 um. nfet_03v3_nvt lengths above 0.5 um and nfet_05v0_nvt were worse (-1.5 to -1.65 dB).
+   * - Buffer bias at 168 uA at tt
+     - The first 20 um res_high_po was only 23 kohm.
+     - Resistor lengthened to 170 um (about 190 kohm), 4.9 uA of bias.
+   * - BSIM4 fatal error (Pclm negative) in the sink mirror
+     - 1 um fingers at L = 4 um lie outside the model's range.
+     - 2 um fingers at L = 8 um.
+   * - No deck that instantiated the PMUT model parsed
+     - Its ``.param`` lines used ``pi``, which ngspice's parameters do not know.
+     - The number is written out as ``two_pi``.
+   * - A PMUT port that could not look like a resonator with a coupling of either sign, found by hand analysis before the model was run
+     - ``vs`` followed the membrane's velocity, so the inner electrode's reciprocal term added a conductance, not a capacitance.
+     - ``vs`` follows the displacement scaled by 1/Q, and the inner term is negative, so the port's capacitance rises by 4.7% below resonance.
+   * - Bias check printed nothing after the AC run
+     - ngspice keeps vectors in the plot of the analysis that made them, and the second operating point starts a new plot.
+     - Values that later analyses need are carried in control variables.
