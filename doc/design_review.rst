@@ -124,7 +124,26 @@ The plan of the channel was reviewed before any circuit was designed, and again 
 
 The two cases from a second reading of the plan match R11 (the core is not checked or extracted) and R12 (the PMUT rings after the burst). The first is listed as not built, and the second is fixed in the PMUT model and the frame.
 
-2 Commands
+2 Budgets not met
+=================
+
+Two design budgets are missed while every row of the specification is met. They are kept here because the margin that they were meant to give is smaller than planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Budget
+     - Figure
+     - Effect
+   * - SW2 pedestal at ``lna_out``, 30 mV at every corner
+     - 39 mV at sf_cold, 27 mV at tt, read from the echo run as the output step when SW2 opens divided by the follower's gain
+     - The LNA's receive bias moves by 39 mV, far inside its range for a 5 mV echo. SW2's off conductance is below the solver's floor, so the pedestal adds no drift. The recovery row at sf_cold is 0.44 mV.
+   * - Inner electrode above about -0.4 V while it floats
+     - -0.44 V at tt, -0.41 V at ss_hot, -0.36 V at ff_hot (echo ``inner_float_min_v``)
+     - SW1's drain junctions see 0.44 V of forward bias for the 104 ns between the shunt's release and the series switch closing.
+
+3 Commands
 ==========
 
 Each block figure above was made by one bench at one corner:
