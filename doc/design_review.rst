@@ -67,6 +67,8 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - The echo run is budgeted at 90 s on one thread.
      - 2.7 s of CPU time on one thread at ss_hot, and 7 s for the whole sign-off run on eight cores
 
+The second round followed the first circuits and a second reading of the plan.
+
 .. list-table:: Second round
    :header-rows: 1
    :widths: 5 30 7 30 28
@@ -90,7 +92,7 @@ The plan of the channel was reviewed before any circuit was designed, and again 
      - Releasing the shunt 2 cycles after the burst lets the floating inner electrode follow the ring below ground.
      - medium
      - The shunt lets go 6 cycles after the burst end.
-     - Echo bench ``inner_float_min_v``: -0.44 V at tt, -0.36 V at ff_hot, -0.41 V at ss_hot
+     - Echo bench ``inner_float_min_v``, -0.36 to -0.52 V over the corners (section 2)
    * - R14
      - Closing the series switch steps the inner electrode by the trip point and rings the membrane again, which must die before the check.
      - high
@@ -140,8 +142,8 @@ Two design budgets are missed while every row of the specification is met. They 
      - 39 mV at sf_cold, 27 mV at tt, read from the echo run as the output step when SW2 opens divided by the follower's gain
      - The LNA's receive bias moves by 39 mV, far inside its range for a 5 mV echo. SW2's off conductance is below the solver's floor, so the pedestal adds no drift. The recovery row at sf_cold is 0.44 mV.
    * - Inner electrode above about -0.4 V while it floats
-     - -0.44 V at tt, -0.41 V at ss_hot, -0.36 V at ff_hot (echo ``inner_float_min_v``)
-     - SW1's drain junctions see 0.44 V of forward bias for the 104 ns between the shunt's release and the series switch closing.
+     - -0.52 V at fs_cold, -0.45 V at tt and -0.44 V at sf_cold, -0.41 V at ss_hot, -0.36 V at ff_hot (echo ``inner_float_min_v``)
+     - SW1's drain junctions see up to 0.52 V of forward bias, at -20 C where their current is smallest, for the 104 ns between the shunt's release and the series switch closing.
 
 3 Commands
 ==========
