@@ -8,7 +8,7 @@ CELLS    = loirx_sw1 loirx_lshift loirx_lna loirx_sw2 loirx_buf
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 SEQ_VVP  = build/seq/loirx_seq.vvp
 
-.PHONY: all netlists rtl echo test check clean
+.PHONY: all netlists rtl echo plots test check clean
 
 all: netlists rtl
 
@@ -42,6 +42,10 @@ $(SEQ_VVP): rtl/loirx_seq.sv
 
 echo: all
 	signoff sim signoff/loirx.toml echo --corner tt
+
+# The plot needs matplotlib, which CI does not install.
+plots: echo
+	$(PYTHON) -m loirx.plots build/signoff/loirx.sim.echo/spec/echo/tt/echo.txt doc/echo_tt.png
 
 test:
 	$(PYTHON) -m pytest -q tests

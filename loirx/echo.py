@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 
 from loirx import measure
@@ -38,20 +37,13 @@ def figures(traces, tx_level):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("traces", nargs="?",
-                        default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "echo.txt"))
+    parser = argparse.ArgumentParser(description="Pulse-echo figures of the echo bench")
+    parser.add_argument("traces", nargs="?", default=measure.run_folder_file("echo.txt"))
     parser.add_argument("--tx-level", type=float, default=0.9,
                         help="threshold on v(tx) for the burst start, V")
     args = parser.parse_args(argv)
-    try:
-        result = figures(measure.read_traces(args.traces), args.tx_level)
-    except measure.MeasureError as error:
-        print(f"echo: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures(
+        "echo", lambda: figures(measure.read_traces(args.traces), args.tx_level))
 
 
 if __name__ == "__main__":

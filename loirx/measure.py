@@ -3,6 +3,8 @@
 # -----------------------------------------------------------------------------
 
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -12,6 +14,23 @@ class MeasureError(ValueError):
 
 
 # Trace files
+
+def run_folder_file(name):
+    """A file in the bench's run folder, where signoff runs a post script."""
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+def print_figures(program, compute):
+    """Print each figure as name = value, or the error; returns the exit code."""
+    try:
+        result = compute()
+    except MeasureError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
 
 def read_traces(path):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""

@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 
 import numpy as np
@@ -64,17 +63,9 @@ def figures(traces, start=RAILS_UP):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Settling figures of the start-up bench")
-    parser.add_argument("traces", nargs="?",
-                        default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.txt"))
+    parser.add_argument("traces", nargs="?", default=measure.run_folder_file("startup.txt"))
     args = parser.parse_args(argv)
-    try:
-        result = figures(measure.read_traces(args.traces))
-    except measure.MeasureError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures("startup", lambda: figures(measure.read_traces(args.traces)))
 
 
 if __name__ == "__main__":
