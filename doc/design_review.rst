@@ -117,7 +117,7 @@ The second round followed the first circuits and a second reading of the plan.
      - The gain spans more than the window between the 18 dB floor and the ring's ceiling across the crossings.
      - high
      - The 1 x 1 um MIM, with the floor taken at ff with cap high and the ceiling at sf with cap low.
-     - Corners: 18.85 to 21.81 dB. The crossings have not been run yet.
+     - Corners: 18.85 to 21.81 dB. Two crossings were run once, from the run decks of ff_hot and sf_cold with their res and cap files exchanged: ff with res and cap high gives 18.37 dB (``ac``), and sf_cold with res and cap low gives 22.53 dB (``ac``) with 0.51 mV of recovery (``echo``). The other crossings have not been run.
    * - R19
      - A 1 GH hold from ``lna_out`` to ``lna_in`` is a second feedback path with a 31 Hz resonance that any loop probe reads.
      - medium
@@ -159,4 +159,4 @@ Each block figure above was made by one bench at one corner:
    signoff sim signoff/loirx.toml lshift_flip --corner fs_cold
    signoff sim signoff/loirx.toml sw2_off     --corner ff_hot
 
-The channel figures come from ``signoff run signoff/loirx.toml``. The echo run's CPU time was read with ``/usr/bin/time`` on the ss_hot run deck, with ngspice on one thread.
+The channel figures come from ``signoff run signoff/loirx.toml``. The two crossings were run with ngspice on a copy of the ff_hot and sf_cold run decks of ``signoff sim``, with the parameter and rescap files of the opposite res and cap corner. The echo run's CPU time was read with ``/usr/bin/time`` on the ss_hot run deck, with ngspice on one thread.
