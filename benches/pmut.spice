@@ -43,8 +43,3 @@ r_m     n2    vss {rm} noisy=0
 e_vs    vs    vss n1 n2 {s_rx / q}
 .ends loirx_pmut_motion
 
-* Whole PMUT
-.subckt loirx_pmut p inner outer vss
-xmotion    p  inner outer vs vss loirx_pmut_motion
-xelectrode vs inner outer vss    loirx_pmut_electrodes
-.ends loirx_pmut
