@@ -1,29 +1,38 @@
 * -----------------------------------------------------------------------------
-*  loop.spice    LNA loop gain, receive and reset states
+*  loop.spice    LNA loop gain, receive, reset and burst states
 * -----------------------------------------------------------------------------
 
 .include $ROOT/spice/loirx_rx.spice
 .include $ROOT/benches/pmut.spice
 
 * Supplies
-vdd   vdd       0 {vdd}
-vhv   vddhv     0 {vddhv}
-vsh   shunt_on  0 0
-vse   series_on 0 {vdd}
+vdd   vdd          0 {vdd}
+vhv   vddhv        0 {vddhv}
+vsh   shunt_on     0 0
+vse   series_on    0 {vdd}
+vshb  shunt_burst  0 {vdd}
+vseb  series_burst 0 0
 von   reset_closed 0 {vdd}
 voff  reset_open   0 0
 
-* Four channels
+* Loop channels
 * The loop is cut at lna_out, whose impedance is far below its load's.
 * xgain_* have lna_in driven, which gives the LNA's gain A with its real
 * load. xreturn_* have lna_out driven, which gives the return path from
 * lna_out to lna_in through Cf, the LNA's own Cgd and, when closed, SW2.
 * The loop gain is T = -A * return. Each channel has its own PMUT
-* electrodes and sampling load.
-xgain_rx     vdd vddhv 0 inner_grx out_grx shunt_on series_on voff_n loirx_rx
-xreturn_rx   vdd vddhv 0 inner_rrx out_rrx shunt_on series_on voff_n loirx_rx
-xgain_rs     vdd vddhv 0 inner_grs out_grs shunt_on series_on von_n  loirx_rx
-xreturn_rs   vdd vddhv 0 inner_rrs out_rrs shunt_on series_on von_n  loirx_rx
+* electrodes and sampling load. The reset loop is probed in both of its
+* states: before SW2 opens (_rs, series switch on) and in the burst (_bu,
+* shunt on), where lna_in loses C_INNER.
+* With SW2 closed the cut is approximate: a double-injection probe of the
+* extracted core read the reset margins from 1.7 degrees below this cut
+* (ff_hot, before SW2 opens) to 1.3 above it (ss_hot, burst).
+xgain_rx     vdd vddhv 0 inner_grx out_grx shunt_on    series_on    voff_n loirx_rx
+xreturn_rx   vdd vddhv 0 inner_rrx out_rrx shunt_on    series_on    voff_n loirx_rx
+xgain_rs     vdd vddhv 0 inner_grs out_grs shunt_on    series_on    von_n  loirx_rx
+xreturn_rs   vdd vddhv 0 inner_rrs out_rrs shunt_on    series_on    von_n  loirx_rx
+xgain_bu     vdd vddhv 0 inner_gbu out_gbu shunt_burst series_burst von_n  loirx_rx
+xreturn_bu   vdd vddhv 0 inner_rbu out_rbu shunt_burst series_burst von_n  loirx_rx
 rvoff voff_n reset_open   1
 rvon  von_n  reset_closed 1
 
@@ -31,14 +40,20 @@ xe_grx 0 inner_grx outer_grx 0 loirx_pmut_electrodes
 xe_rrx 0 inner_rrx outer_rrx 0 loirx_pmut_electrodes
 xe_grs 0 inner_grs outer_grs 0 loirx_pmut_electrodes
 xe_rrs 0 inner_rrs outer_rrs 0 loirx_pmut_electrodes
+xe_gbu 0 inner_gbu outer_gbu 0 loirx_pmut_electrodes
+xe_rbu 0 inner_rbu outer_rbu 0 loirx_pmut_electrodes
 rtx_grx outer_grx 0 200
 rtx_rrx outer_rrx 0 200
 rtx_grs outer_grs 0 200
 rtx_rrs outer_rrs 0 200
+rtx_gbu outer_gbu 0 200
+rtx_rbu outer_rbu 0 200
 cl_grx out_grx 0 1p
 cl_rrx out_rrx 0 1p
 cl_grs out_grs 0 1p
 cl_rrs out_rrs 0 1p
+cl_gbu out_gbu 0 1p
+cl_rbu out_rbu 0 1p
 
 * Capacitance channels
 * Two more receive channels give the capacitances of the formula for the
@@ -71,6 +86,8 @@ vg_rx  xgain_rx.lna_in    trip dc 0 ac 1
 vr_rx  xreturn_rx.lna_out trip dc 0 ac 1
 vg_rs  xgain_rs.lna_in    trip dc 0 ac 1
 vr_rs  xreturn_rs.lna_out trip dc 0 ac 1
+vg_bu  xgain_bu.lna_in    trip dc 0 ac 1
+vr_bu  xreturn_bu.lna_out trip dc 0 ac 1
 lhold  xreturn_rx.lna_in  trip 1G
 vcf_in   xcf_rx.lna_in    trip dc 0
 vcf_out  xcf_rx.lna_out   trip dc 0 ac 1
@@ -86,11 +103,14 @@ print trip_v bias_error_mv
 ac dec 40 100k 10g
 let t_rx = -v(xgain_rx.lna_out) * v(xreturn_rx.lna_in)
 let t_rs = -v(xgain_rs.lna_out) * v(xreturn_rs.lna_in)
+let t_bu = -v(xgain_bu.lna_out) * v(xreturn_bu.lna_in)
 let a_open = abs(v(xgain_rx.lna_out))
 let t_rx_db = db(t_rx)
 let t_rs_db = db(t_rs)
+let t_bu_db = db(t_bu)
 let t_rx_deg = 180 / pi * cph(t_rx)
 let t_rs_deg = 180 / pi * cph(t_rs)
+let t_bu_deg = 180 / pi * cph(t_bu)
 let c_f   = abs(imag(i(vcf_in))) / (2 * pi * frequency)
 let c_sum = abs(imag(i(vcin_in))) / (2 * pi * frequency)
 
@@ -119,11 +139,26 @@ else
   print pm_receive_deg
 end
 
-* Reset loop
+* Reset loop, before SW2 opens
 meas ac t_reset_db find t_rs_db at=1meg
 meas ac f_reset when t_rs_db=0 fall=last
 meas ac phase_reset find t_rs_deg at=f_reset
-let pm_reset_deg = 180 + phase_reset
+let pm_reset_receive_deg = 180 + phase_reset
+print pm_reset_receive_deg
+
+* Reset loop, burst
+meas ac t_reset_burst_db find t_bu_db at=1meg
+meas ac f_reset_burst when t_bu_db=0 fall=last
+meas ac phase_reset_burst find t_bu_deg at=f_reset_burst
+let pm_reset_burst_deg = 180 + phase_reset_burst
+print pm_reset_burst_deg
+
+* Worst reset state
+if pm_reset_burst_deg lt pm_reset_receive_deg
+  let pm_reset_deg = pm_reset_burst_deg
+else
+  let pm_reset_deg = pm_reset_receive_deg
+end
 print pm_reset_deg
 .endc
 .end

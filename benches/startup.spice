@@ -35,7 +35,8 @@ cl_a core_first_out 0 1p
 cl_b hv_first_out 0 1p
 
 .control
-save v(xcore_first.lna_in) v(xcore_first.lna_out) v(core_first_out)
+save v(vhv_a) v(vhv_b)
++ v(xcore_first.lna_in) v(xcore_first.lna_out) v(core_first_out)
 + v(xcore_first.shu_g) v(xcore_first.ser_g)
 + v(xhv_first.lna_in) v(xhv_first.lna_out) v(hv_first_out)
 + v(xhv_first.shu_g) v(xhv_first.ser_g)
@@ -43,7 +44,8 @@ tran 1n 5u uic
 
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(xcore_first.lna_in) v(xcore_first.lna_out) v(core_first_out)
+wrdata startup.txt v(vhv_a) v(vhv_b)
++ v(xcore_first.lna_in) v(xcore_first.lna_out) v(core_first_out)
 + v(xcore_first.shu_g) v(xcore_first.ser_g)
 + v(xhv_first.lna_in) v(xhv_first.lna_out) v(hv_first_out)
 + v(xhv_first.shu_g) v(xhv_first.ser_g)

@@ -30,10 +30,23 @@ def figures(traces, tx_level):
     gain, delay = measure.echo_gain_db(
         time, traces["v(vs)"], traces["v(out)"], BURST_FREQUENCY,
         echo_start, echo_stop, inverting=True)
-    recovery = measure.recovery_mv(
-        time, traces["v(out)"], burst_end + RECOVERY_CHECK,
-        echo_start - REFERENCE_SPAN, echo_start)
-    return {"gain_db": gain, "delay_ns": delay * 1e9, "recovery_mv": recovery}
+
+    # Recovery at the worst phase of the ring
+    # The bench's PMUT resonates at the burst frequency, so its ring is
+    # fitted there.
+    check = burst_end + RECOVERY_CHECK
+    reference = (echo_start - REFERENCE_SPAN, echo_start)
+    worst, offset, ring = measure.recovery_mv(
+        time, traces["v(out)"], BURST_FREQUENCY, check, *reference)
+    point = measure.recovery_point_mv(time, traces["v(out)"], check, *reference)
+    return {
+        "gain_db":            gain,
+        "delay_ns":           delay * 1e9,
+        "recovery_mv":        worst,
+        "recovery_offset_mv": offset,
+        "recovery_ring_mv":   ring,
+        "recovery_point_mv":  point,
+    }
 
 
 def main(argv=None):

@@ -136,12 +136,32 @@ def echo_gain_db(time, source, output, frequency, start, stop, inverting=False):
 
 # Recovery
 
-def recovery_mv(time, output, check_time, reference_start, reference_stop):
+def mean_over(time, value, start, stop):
+    """Mean of value over a window, weighted by time step."""
+    mask = window(time, start, stop)
+    step = np.gradient(time[mask])
+    return float(np.sum(value[mask] * step) / np.sum(step))
+
+
+def recovery_point_mv(time, output, check_time, reference_start, reference_stop):
     """Output at check_time against its mean over the reference window, in mV."""
     if not time[0] <= check_time <= time[-1]:
         raise MeasureError(f"check time {check_time:.4g} s lies outside the trace")
-    mask = window(time, reference_start, reference_stop)
-    step = np.gradient(time[mask])
-    mean = np.sum(output[mask] * step) / np.sum(step)
-    value = np.interp(check_time, time, output)
-    return 1e3 * abs(value - mean)
+    mean = mean_over(time, output, reference_start, reference_stop)
+    return 1e3 * abs(np.interp(check_time, time, output) - mean)
+
+
+def recovery_mv(time, output, frequency, check_time, reference_start, reference_stop):
+    """Worst phase of the output at check_time against the reference mean, in mV.
+
+    Offset and ring are fitted over one period of frequency centred on the
+    check. A single sample there can land on a zero crossing of the ring, so
+    the worst phase is the offset error plus the ring's amplitude.
+    Returns (worst, offset error, ring amplitude).
+    """
+    half = 0.5 / frequency
+    ring, _, offset, _ = fit_tone(
+        time, output, frequency, check_time - half, check_time + half)
+    mean = mean_over(time, output, reference_start, reference_stop)
+    error = abs(offset - mean)
+    return 1e3 * (error + ring), 1e3 * error, 1e3 * ring

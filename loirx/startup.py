@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-#  startup.py    Settling time after both rails are up
+#  startup.py    Settling and final state after both rails are up
 # -----------------------------------------------------------------------------
 
 import argparse
@@ -23,6 +23,14 @@ BANDS = {
 }
 ORDERS = ("core_first", "hv_first")
 FINAL_SPAN = 0.2e-6
+
+# Safe state at the end of the trace, sequencer in reset
+SWITCH_GATE_LIMIT = 50e-3
+BIAS_LIMIT        = 5e-3
+HV_RAILS = {
+    "core_first": "v(vhv_a)",
+    "hv_first":   "v(vhv_b)",
+}
 
 
 def settle_time(time, value, start, band):
@@ -61,11 +69,64 @@ def figures(traces, start=RAILS_UP):
     return result
 
 
+def final_value(traces, name):
+    if name not in traces:
+        raise measure.MeasureError(f"trace {name} is missing")
+    time = traces["time"]
+    return measure.mean_over(time, traces[name], time[-1] - FINAL_SPAN, time[-1])
+
+
+def safe_state(traces):
+    """Final state of both channels against the reset state.
+
+    Returns the worst figure over both orders, in mV, and a message for each
+    node that ends outside its limit.
+    """
+    result = {"shu_g_drop_mv": 0.0, "ser_g_mv": 0.0, "bias_error_mv": 0.0}
+    faults = []
+    for order in ORDERS:
+        rail = final_value(traces, HV_RAILS[order])
+        shunt = final_value(traces, f"v(x{order}.shu_g)")
+        series = final_value(traces, f"v(x{order}.ser_g)")
+        lna_in = final_value(traces, f"v(x{order}.lna_in)")
+        lna_out = final_value(traces, f"v(x{order}.lna_out)")
+
+        # Shunt on, series off, SW2 closed
+        checks = (
+            ("shu_g_drop_mv", "shu_g", abs(rail - shunt), SWITCH_GATE_LIMIT,
+             f"ends at {shunt:.4g} V against vddhv at {rail:.4g} V"),
+            ("ser_g_mv", "ser_g", abs(series), SWITCH_GATE_LIMIT,
+             f"ends at {series:.4g} V, not 0 V"),
+            ("bias_error_mv", "lna_out", abs(lna_out - lna_in), BIAS_LIMIT,
+             f"ends at {lna_out:.4g} V against lna_in at {lna_in:.4g} V"),
+        )
+        for figure, node, error, limit, detail in checks:
+            result[figure] = max(result[figure], 1e3 * error)
+            if error > limit:
+                faults.append(f"{order} channel, {node} {detail} "
+                              f"(limit {1e3 * limit:g} mV)")
+    return result, faults
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Settling figures of the start-up bench")
+    parser = argparse.ArgumentParser(description="Settling and final state of the start-up bench")
     parser.add_argument("traces", nargs="?", default=measure.run_folder_file("startup.txt"))
     args = parser.parse_args(argv)
-    return measure.print_figures("startup", lambda: figures(measure.read_traces(args.traces)))
+
+    # Figures first, then the state faults, so that a wrong state still
+    # prints what it measured before the bench fails.
+    faults = []
+
+    def compute():
+        traces = measure.read_traces(args.traces)
+        state, found = safe_state(traces)
+        faults.extend(found)
+        return {**figures(traces), **state}
+
+    code = measure.print_figures("startup", compute)
+    for fault in faults:
+        print(f"startup: not in the safe state: {fault}", file=sys.stderr)
+    return 1 if faults else code
 
 
 if __name__ == "__main__":

@@ -97,17 +97,75 @@ def test_no_edge_fails():
 def test_recovery_of_a_settling_output():
     time = uneven_time(9e-6)
     output = 0.8 + 4e-3 * np.exp(-time / 1e-6)
-    value = measure.recovery_mv(time, output, 4e-6, 7e-6, 7.3e-6)
+    worst, offset, ring = measure.recovery_mv(time, output, F, 4e-6, 7e-6, 7.3e-6)
     expected = 4.0 * (math.exp(-4) - math.exp(-7.15))
-    assert value == pytest.approx(expected, rel=2e-2)
+    assert worst == pytest.approx(expected, rel=2e-2)
+    assert offset == pytest.approx(expected, rel=2e-2)
+    assert ring < 0.01 * expected
 
 
-def test_recovery_sign_does_not_matter():
+@pytest.mark.parametrize("sign", [1, -1])
+def test_recovery_of_an_offset_alone_in_either_sign(sign):
     time = uneven_time(9e-6)
-    up = measure.recovery_mv(time, 0.8 + 3e-3 * (time > 5e-6), 4e-6, 7e-6, 7.3e-6)
-    down = measure.recovery_mv(time, 0.8 - 3e-3 * (time > 5e-6), 4e-6, 7e-6, 7.3e-6)
+    output = 0.8 + sign * 3e-3 * (time < 5e-6)
+    worst, offset, ring = measure.recovery_mv(time, output, F, 4e-6, 7e-6, 7.3e-6)
+    assert worst == pytest.approx(3.0, rel=1e-3)
+    assert offset == pytest.approx(3.0, rel=1e-3)
+    assert ring < 1e-3
+
+
+def test_recovery_reads_a_ring_that_crosses_zero_at_the_check():
+    # 3 mV at the check, decaying with 4 us, cut before the reference. The
+    # decay leaks about A / (omega tau) into the fitted offset.
+    time = uneven_time(9e-6)
+    ring = 3e-3 * np.exp(-(time - 4e-6) / 4e-6) * np.sin(2 * math.pi * F * (time - 4e-6))
+    output = 0.8 + ring * (time < 6e-6)
+    worst, offset, amplitude = measure.recovery_mv(time, output, F, 4e-6, 7e-6, 7.3e-6)
+    assert worst == pytest.approx(3.0, rel=3e-2)
+    assert amplitude == pytest.approx(3.0, rel=1e-2)
+    assert offset < 0.1
+    assert measure.recovery_point_mv(time, output, 4e-6, 7e-6, 7.3e-6) < 0.05
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_recovery_adds_offset_and_ring_in_either_sign(sign):
+    time = uneven_time(9e-6)
+    settling = (time < 5e-6) * (sign * 2e-3 + 1.5e-3 * np.cos(2 * math.pi * F * (time - 4e-6)))
+    output = 0.8 + settling
+    worst, offset, ring = measure.recovery_mv(time, output, F, 4e-6, 7e-6, 7.3e-6)
+    assert offset == pytest.approx(2.0, rel=1e-3)
+    assert ring == pytest.approx(1.5, rel=1e-3)
+    assert worst == pytest.approx(3.5, rel=1e-3)
+    point = measure.recovery_point_mv(time, output, 4e-6, 7e-6, 7.3e-6)
+    assert point == pytest.approx(abs(sign * 2.0 + 1.5), rel=1e-3)
+
+
+def test_single_point_sign_does_not_matter():
+    time = uneven_time(9e-6)
+    up = measure.recovery_point_mv(time, 0.8 + 3e-3 * (time > 5e-6), 4e-6, 7e-6, 7.3e-6)
+    down = measure.recovery_point_mv(time, 0.8 - 3e-3 * (time > 5e-6), 4e-6, 7e-6, 7.3e-6)
     assert up == pytest.approx(3.0, rel=1e-6)
     assert down == pytest.approx(3.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("check, reference", [
+    (8.9e-6, (7e-6, 7.3e-6)),
+    (0.1e-6, (7e-6, 7.3e-6)),
+    (4e-6, (8.9e-6, 9.2e-6)),
+    (4e-6, (-0.2e-6, 0.1e-6)),
+])
+def test_recovery_outside_the_trace_fails(check, reference):
+    time = uneven_time(9e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_mv(time, np.full_like(time, 0.8), F, check, *reference)
+
+
+def test_recovery_on_too_few_samples_fails():
+    # Seven samples in the period around the check.
+    time = np.concatenate([np.linspace(0, 3.7e-6, 400), np.linspace(3.8e-6, 4.2e-6, 7),
+                           np.linspace(4.3e-6, 9e-6, 400)])
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_mv(time, np.full_like(time, 0.8), F, 4e-6, 7e-6, 7.3e-6)
 
 
 # Trace files
@@ -143,12 +201,21 @@ def test_echo_figures_on_a_synthetic_frame(tmp_path):
     vs = 2e-4 * np.sin(2 * math.pi * F * (time - echo_at)) * burst
     out = 0.75 - 10 ** (19 / 20) * np.interp(time - 25e-9, time, vs)
     out = out + 2e-3 * np.exp(-(time - start) / 0.8e-6) * (time > start)
+
+    # Ring with a zero crossing at the check, 2.49 mV there
+    ringing = (time > start) & (time < start + 5e-6)
+    out = out + 20e-3 * np.exp(-(time - start) / 2e-6) * np.sin(
+        2 * math.pi * F * (time - start)) * ringing
+
     path = tmp_path / "echo.txt"
     np.savetxt(path, np.column_stack([time, tx, vs, out]),
                header="time v(tx) v(vs) v(out)", comments="")
     result = echo.figures(measure.read_traces(path), 0.9)
     assert result["gain_db"] == pytest.approx(19.0, abs=0.1)
     assert result["delay_ns"] == pytest.approx(25.0, abs=2.0)
-    check = 2e-3 * math.exp(-(1.6667e-6 + 2.5e-6) / 0.8e-6)
-    reference = 2e-3 * math.exp(-(5.84e-6 - 0.15e-6) / 0.8e-6)
-    assert result["recovery_mv"] == pytest.approx(1e3 * (check - reference), rel=0.05)
+
+    ring = 20 * math.exp(-(1.6667e-6 + 2.5e-6) / 2e-6)
+    assert result["recovery_ring_mv"] == pytest.approx(ring, rel=0.02)
+    assert result["recovery_offset_mv"] < 0.1
+    assert result["recovery_mv"] == pytest.approx(ring, rel=0.05)
+    assert result["recovery_point_mv"] < 0.05

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-#  test_startup.py    Known answers for the start-up settling measurement
+#  test_startup.py    Known answers for the start-up settling and state
 # -----------------------------------------------------------------------------
 
 import math
@@ -83,6 +83,86 @@ def test_the_wider_gate_band_is_used_for_the_switch_gates():
     traces = settled_traces(time)
     traces[trace_name("hv_first", "shu_g")] = 3.3 + 0.03 * np.sin(2 * math.pi * 5e6 * time)
     assert startup.figures(traces)["settle_ns"] == 0.0
+
+
+# Safe state
+
+def safe_traces(time):
+    traces = settled_traces(time)
+    for order in startup.ORDERS:
+        traces[startup.HV_RAILS[order]] = np.full_like(time, 3.3)
+        traces[trace_name(order, "shu_g")] = np.full_like(time, 3.3)
+        traces[trace_name(order, "ser_g")] = np.zeros_like(time)
+    return traces
+
+
+def write_traces(path, traces):
+    names = ["time"] + [name for name in traces if name != "time"]
+    np.savetxt(path, np.column_stack([traces[name] for name in names]),
+               header=" ".join(names), comments="")
+    return str(path)
+
+
+@pytest.mark.parametrize("worse_order", startup.ORDERS)
+def test_safe_channels_pass_with_the_worst_of_both_orders(worse_order):
+    time = uneven_time(5e-6)
+    traces = safe_traces(time)
+    for order in startup.ORDERS:
+        scale = 2 if order == worse_order else 1
+        traces[trace_name(order, "shu_g")] -= scale * 10e-3
+        traces[trace_name(order, "ser_g")] += scale * 15e-3
+        traces[trace_name(order, "lna_out")] -= scale * 1.5e-3
+    result, faults = startup.safe_state(traces)
+    assert faults == []
+    assert result["shu_g_drop_mv"] == pytest.approx(20.0, rel=1e-6)
+    assert result["ser_g_mv"] == pytest.approx(30.0, rel=1e-6)
+    assert result["bias_error_mv"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_the_state_is_read_over_the_final_span_alone():
+    # Wrong until 0.3 us before the end, right after it.
+    time = uneven_time(5e-6)
+    traces = safe_traces(time)
+    traces[trace_name("hv_first", "ser_g")] = np.where(time < 4.7e-6, 3.3, 0.0)
+    assert startup.safe_state(traces)[1] == []
+    traces[trace_name("hv_first", "ser_g")] = np.where(time < 4.9e-6, 0.0, 3.3)
+    assert startup.safe_state(traces)[1] != []
+
+
+@pytest.mark.parametrize("order", startup.ORDERS)
+@pytest.mark.parametrize("node, value", [
+    ("shu_g", 3.3 - 60e-3),
+    ("shu_g", 0.0),
+    ("ser_g", 60e-3),
+    ("ser_g", 3.3),
+    ("lna_out", 0.9 + 6e-3),
+    ("lna_out", 0.9 - 6e-3),
+])
+def test_each_node_out_of_its_state_fails(order, node, value, tmp_path, capsys):
+    time = uneven_time(5e-6)
+    traces = safe_traces(time)
+    traces[trace_name(order, node)] = np.full_like(time, value)
+    _, faults = startup.safe_state(traces)
+    assert len(faults) == 1
+    assert order in faults[0] and node in faults[0]
+
+    assert startup.main([write_traces(tmp_path / "startup.txt", traces)]) == 1
+    printed = capsys.readouterr()
+    assert "settle_ns" in printed.out
+    assert order in printed.err and node in printed.err
+
+
+def test_safe_channels_pass_through_the_command(tmp_path, capsys):
+    traces = safe_traces(uneven_time(5e-6))
+    assert startup.main([write_traces(tmp_path / "startup.txt", traces)]) == 0
+    assert "bias_error_mv = 0" in capsys.readouterr().out
+
+
+def test_missing_switch_drive_rail_fails():
+    traces = measure.read_traces(CASES / "startup_no_vhv.txt")
+    with pytest.raises(measure.MeasureError, match="vhv_b"):
+        startup.safe_state(traces)
+    assert startup.main([str(CASES / "startup_no_vhv.txt")]) == 1
 
 
 # Inputs
