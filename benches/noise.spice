@@ -44,11 +44,13 @@ print trip_v bias_error_mv
 
 * Switch noise models
 * The command that runs this deck puts SW1's on resistance and its 4kTR here,
-* and gives every switch device tnoimod 0, since the kit's 5 V NMOS model
-* gives an on switch at zero drain voltage far too little channel noise.
+* and gives SW2 and every 5 V device on at zero drain voltage tnoimod 0,
+* since the kit's 5 V models give such a device far too little channel noise.
 
-noise v(out) vsrc lin 201 1.9meg 2.9meg
+* One summary point gives each device's integrated share.
+noise v(out) vsrc lin 201 1.9meg 2.9meg 1
 let vn_uvrms = 1e6 * inoise_total
+print all > noise_devices.txt
 if $held
   print vn_uvrms
 else

@@ -34,6 +34,19 @@ proc pad {name index x1 y1 x2 y2} {
     port make $index
 }
 
+# via1 array of columns x rows cuts centred on (x, y), with metal1 and metal2
+# pads around it
+proc via1_array {x y columns rows} {
+    set half_w [expr {(0.32 * $columns + 0.04) / 2.0}]
+    set half_h [expr {(0.32 * $rows + 0.04) / 2.0}]
+    rect metal1 [expr {$x - $half_w - 0.05}] [expr {$y - $half_h - 0.05}] \
+                [expr {$x + $half_w + 0.05}] [expr {$y + $half_h + 0.05}]
+    rect metal2 [expr {$x - $half_w - 0.05}] [expr {$y - $half_h - 0.05}] \
+                [expr {$x + $half_w + 0.05}] [expr {$y + $half_h + 0.05}]
+    rect via1   [expr {$x - $half_w}] [expr {$y - $half_h}] \
+                [expr {$x + $half_w}] [expr {$y + $half_h}]
+}
+
 # ------------------------------------------------------------------------------
 #  Floorplan
 # ------------------------------------------------------------------------------
@@ -41,44 +54,58 @@ proc pad {name index x1 y1 x2 y2} {
 set width   12.2
 set height  17.3
 set px      5.0       ;# pfet row centre
-set py      11.85
+set py      11.3
 set nx      5.0       ;# nfet row centre
 set ny      5.4
+set pitch   0.79      ;# finger pitch at L 0.5 um
 
 set pfet    sky130_fd_pr__pfet_01v8_lvt
 set nfet    sky130_fd_pr__nfet_01v8_lvt
+
+# Wire sizes for twice the ff_hot current, read by the em bench
+set lna_column_w        0.36    ;# metal1 on every diffusion column
+set lna_drain_via1_cols 2       ;# via1 array on each out column
+set lna_drain_via1_rows 2
+set lna_drain_strap_w   0.8     ;# metal2 out straps above and below the rows
+set lna_out_bus_w       0.8     ;# metal2 out bus on the right edge
+set lna_rail_w          1.0     ;# metal2 vdd and vss rails
 
 # ------------------------------------------------------------------------------
 #  Devices
 # ------------------------------------------------------------------------------
 
-# Dummies share the outer source diffusion at the finger pitch (0.84 um), so
-# each dummy origin sits 2.94 um (pfet) or 1.26 um (nfet) from the row centre.
-# The generator offsets its origin by the gate contact, hence the y shifts.
+# Dummies share the outer source diffusion at the finger pitch, so each dummy
+# origin sits 2.5 pitches from the row centre. The generator offsets its
+# origin by the gate contact, hence the y shifts.
 # The generator's source columns are the out columns here, so viasrc sets
-# their metal1. It stops short of the gate contacts (a quarter of the pfet
-# column and three quarters of the nfet column, both from the strap end),
-# because metal1 along the whole column adds in-to-out coupling over every
-# micron of gate edge. Either local interconnect run then carries at most
-# three quarters of one pfet column's current.
-set pmain  {w 5.1 l 0.55 nf 6 guard 0 topc 0 botc 1 viasrc -25}
-set pdummy {w 5.1 l 0.55 nf 1 guard 0 topc 1 botc 0}
-set nmain  {w 6.1 l 0.55 nf 2 guard 0 topc 1 botc 0 viasrc +75}
-set ndummy {w 6.1 l 0.55 nf 1 guard 0 topc 0 botc 1}
+# their metal1. It covers three quarters of each out column from the strap
+# end and stops short of the gate contacts, because metal1 along the whole
+# column adds in-to-out coupling over every micron of gate edge.
+set pmain  {w 4.0 l 0.5 nf 4 guard 0 topc 0 botc 1 viasrc -75}
+set pdummy {w 4.0 l 0.5 nf 1 guard 0 topc 1 botc 0}
+set nmain  {w 6.1 l 0.5 nf 4 guard 0 topc 1 botc 0 viasrc +75}
+set ndummy {w 6.1 l 0.5 nf 1 guard 0 topc 0 botc 1}
+set dummy_dx [expr {2.5 * $pitch}]
 
-device $pfet xmp   $px                  $py                  $pmain
-device $pfet xdp1  [expr {$px - 2.94}]  [expr {$py + 0.36}]  $pdummy
-device $pfet xdp2  [expr {$px + 2.94}]  [expr {$py + 0.36}]  $pdummy
-device $nfet xmn   $nx                  $ny                  $nmain
-device $nfet xdn1  [expr {$nx - 1.26}]  [expr {$ny - 0.31}]  $ndummy
-device $nfet xdn2  [expr {$nx + 1.26}]  [expr {$ny - 0.31}]  $ndummy
+device $pfet xmp   $px                      $py                  $pmain
+device $pfet xdp1  [expr {$px - $dummy_dx}] [expr {$py + 0.36}]  $pdummy
+device $pfet xdp2  [expr {$px + $dummy_dx}] [expr {$py + 0.36}]  $pdummy
+device $nfet xmn   $nx                      $ny                  $nmain
+device $nfet xdn1  [expr {$nx - $dummy_dx}] [expr {$ny - 0.31}]  $ndummy
+device $nfet xdn2  [expr {$nx + $dummy_dx}] [expr {$ny - 0.31}]  $ndummy
+
+# diffusion extents of the two rows
+set ptop    [expr {$py + 2.18}]
+set pbottom [expr {$py - 1.82}]
+set ntop    [expr {$ny + 2.895}]
+set nbottom [expr {$ny - 3.205}]
 
 # ------------------------------------------------------------------------------
 #  Supply rails and taps
 # ------------------------------------------------------------------------------
 
 # vss rail with substrate tap
-rect metal2       0.0   0.0   $width 1.0
+rect metal2       0.0   0.0   $width $lna_rail_w
 rect metal1       1.5   0.15  8.5    0.95
 rect psubdiff     2.0   0.3   8.0    0.8
 rect psubdiffcont 2.2   0.465 7.8    0.635
@@ -88,7 +115,7 @@ rect via1         2.0   0.27  8.0    0.83
 
 # vdd rail with n-well tap
 rect nwell        1.1   8.98  8.9    $height
-rect metal2       0.0   16.3  $width $height
+rect metal2       0.0   [expr {$height - $lna_rail_w}] $width $height
 rect metal1       1.2   16.35 8.8    17.15
 rect nsubdiff     1.6   16.5  8.4    17.0
 rect nsubdiffcont 1.8   16.665 8.2   16.835
@@ -100,20 +127,33 @@ rect via1         1.6   16.47 8.4    17.03
 #  Sources and dummies
 # ------------------------------------------------------------------------------
 
-# inner pfet sources up to vdd
-foreach dx {-0.84 0.84} {
+set half_column [expr {$lna_column_w / 2.0}]
+
+# pfet sources widened along the row and up to vdd
+foreach dx [list [expr {-2 * $pitch}] 0.0 [expr {2 * $pitch}]] {
     set x [expr {$px + $dx}]
-    rect metal1 [expr {$x - 0.115}] 14.5 [expr {$x + 0.115}] 16.4
+    rect metal1 [expr {$x - $half_column}] [expr {$pbottom + 0.1}] \
+                [expr {$x + $half_column}] [expr {$ptop - 0.1}]
 }
+rect metal1 [expr {$px - $half_column}] [expr {$ptop - 0.2}] \
+            [expr {$px + $half_column}] 16.4
 
 # pfet dummies with the outer sources
-foreach dx {-2.94 2.94} {
+foreach dx [list [expr {-$dummy_dx}] $dummy_dx] {
     set x [expr {$px + $dx}]
-    rect metal1 [expr {$x - 0.535}] 14.5 [expr {$x + 0.535}] 16.4
+    rect metal1 [expr {$x - 0.535}] [expr {$ptop - 0.2}] [expr {$x + 0.535}] 16.4
 }
 
-# nfet dummies with the sources
-foreach dx {-1.26 1.26} {
+# nfet sources widened along the row, the middle one down to vss
+foreach dx [list [expr {-2 * $pitch}] 0.0 [expr {2 * $pitch}]] {
+    set x [expr {$nx + $dx}]
+    rect metal1 [expr {$x - $half_column}] [expr {$nbottom + 0.1}] \
+                [expr {$x + $half_column}] [expr {$ntop - 0.4}]
+}
+rect metal1 [expr {$nx - $half_column}] 0.8 [expr {$nx + $half_column}] [expr {$nbottom + 0.2}]
+
+# nfet dummies with the outer sources
+foreach dx [list [expr {-$dummy_dx}] $dummy_dx] {
     set x [expr {$nx + $dx}]
     rect metal1 [expr {$x - 0.535}] 0.8 [expr {$x + 0.535}] 2.3
 }
@@ -122,23 +162,36 @@ foreach dx {-1.26 1.26} {
 #  Drains to out
 # ------------------------------------------------------------------------------
 
-# pfet drains join above the row, clear of the poly ends
-foreach dx {-1.68 0.0 1.68} {
-    set x [expr {$px + $dx}]
-    rect metal1 [expr {$x - 0.115}] 14.4  [expr {$x + 0.115}] 15.5
-    rect metal1 [expr {$x - 0.16}]  15.4  [expr {$x + 0.16}]  16.1
-    rect via1   [expr {$x - 0.13}]  15.45 [expr {$x + 0.13}]  16.05
-}
-rect metal2 [expr {$px - 1.9}] 15.4 11.4 16.1
+# Out columns keep metal1 only where the generator put contacts on them.
+set pfet_covered [expr {$ptop - 0.75 * ($ptop - $pbottom)}]
+set nfet_covered [expr {$nbottom + 0.75 * ($ntop - $nbottom)}]
+set half_strap   [expr {$lna_drain_strap_w / 2.0}]
 
-# nfet drain leaves below the row
-rect metal1 [expr {$nx - 0.16}] 1.9  [expr {$nx + 0.16}] 2.3
-rect metal1 [expr {$nx - 0.33}] 1.2  [expr {$nx + 0.33}] 2.0
-rect via1   [expr {$nx - 0.3}]  1.35 [expr {$nx + 0.3}]  1.95
-rect metal2 [expr {$nx - 0.4}]  1.25 11.4 2.05
+# pfet drains join above the row
+set strap_y 14.7
+foreach dx [list [expr {-$pitch}] $pitch] {
+    set x [expr {$px + $dx}]
+    rect metal1 [expr {$x - $half_column}] [expr {$pfet_covered + 0.1}] \
+                [expr {$x + $half_column}] $strap_y
+    via1_array $x $strap_y $lna_drain_via1_cols $lna_drain_via1_rows
+}
+rect metal2 [expr {$px - $pitch - 0.4}] [expr {$strap_y - $half_strap}] \
+            11.4 [expr {$strap_y + $half_strap}]
+
+# nfet drains join below the row
+set strap_y 1.65
+foreach dx [list [expr {-$pitch}] $pitch] {
+    set x [expr {$nx + $dx}]
+    rect metal1 [expr {$x - $half_column}] $strap_y \
+                [expr {$x + $half_column}] [expr {$nfet_covered - 0.1}]
+    via1_array $x $strap_y $lna_drain_via1_cols $lna_drain_via1_rows
+}
+rect metal2 [expr {$nx - $pitch - 0.4}] [expr {$strap_y - $half_strap}] \
+            11.4 [expr {$strap_y + $half_strap}]
 
 # out bus on the right edge
-rect metal2 11.4 1.25 $width 16.1
+rect metal2 [expr {$width - $lna_out_bus_w}] [expr {1.65 - $half_strap}] \
+            $width [expr {14.7 + $half_strap}]
 
 # ------------------------------------------------------------------------------
 #  Gates to in

@@ -13,6 +13,18 @@ snap internal
 
 source [file join [file dirname [info script]] shapes.tcl]
 
+# Generate a device turned a quarter turn and centre it on (x, y)
+proc device_turned {type name x y params} {
+    device $type $name 0 0 $params
+    select cell $name
+    rotate 90
+    set bounds [box values]
+    set half_w [expr {([lindex $bounds 2] - [lindex $bounds 0]) / 400.0}]
+    set half_h [expr {([lindex $bounds 3] - [lindex $bounds 1]) / 400.0}]
+    move to [um [expr {$x - $half_w}]] [um [expr {$y - $half_h}]]
+    select clear
+}
+
 # Local interconnect strap from a source finger to its guard ring
 proc strap {x1 x2 y} {
     rect locali [expr {min($x1, $x2)}] [expr {$y - 0.2}] [expr {max($x1, $x2)}] [expr {$y + 0.2}]
@@ -30,11 +42,15 @@ set down_dx     1.41      ;# pulldown origins from the axis
 set down_y      4.76
 set up_dx       1.66      ;# pullup origins from the axis
 set up_y       10.20
-set height     13.00
+set drive_n_x   1.60      ;# output driver, nfet upright at the left
+set drive_n_y   9.30
+set drive_p_x   7.74      ;# pfet turned on its side above the pullups
+set drive_p_y  13.45
+set height     15.20
 set rail_y      1.15      ;# ground rail centre
 
 set left_x   [expr {$core_x - $up_dx + 0.645}]    ;# outb column
-set right_x  [expr {$core_x + $up_dx - 0.645}]    ;# out column
+set right_x  [expr {$core_x + $up_dx - 0.645}]    ;# mid and out column
 
 # ------------------------------------------------------------------------------
 #  Devices
@@ -53,6 +69,10 @@ foreach side {-1 1} name {up_outb up_out} {
     device pfet_g5v0d10v5 $name [expr {$core_x + $side * $up_dx}] $up_y \
         {w 1 l 1 topc 1 botc 0}
 }
+
+device nfet_g5v0d10v5 drive_n $drive_n_x $drive_n_y {w 2 l 0.5 topc 0 botc 1}
+# The turn puts the pfet's bottom gate contact at its left end, facing outb.
+device_turned pfet_g5v0d10v5 drive_p $drive_p_x $drive_p_y {w 4 l 0.5 topc 0 botc 1}
 
 # ------------------------------------------------------------------------------
 #  Inverter
@@ -144,8 +164,8 @@ rect metal2 [expr {$vddhv_x - 0.15}] 0 [expr {$vddhv_x + 0.15}] $up_y
 foreach x [list $left_x $right_x] {
     rect metal1 [expr {$x - 0.115}] [expr {$down_y + 2.0}] [expr {$x + 0.115}] [expr {$up_y - 0.5}]
     via1 $x $up_y
-    rect metal2 [expr {$x - 0.15}] $up_y [expr {$x + 0.15}] $height
 }
+rect metal2 [expr {$left_x - 0.15}] $up_y [expr {$left_x + 0.15}] $height
 
 # Cross-coupled pullup gates, each taken up from its outer end
 set cross_low   [expr {$up_y + 1.40}]
@@ -158,12 +178,51 @@ rect metal1 [expr {$up_left - 0.48}] [expr {$up_y + 0.6}] \
 rect metal1 [expr {$up_left - 0.48}] [expr {$cross_low - 0.15}] \
             $right_x [expr {$cross_low + 0.15}]
 via1 $right_x $cross_low
+rect metal2 [expr {$right_x - 0.15}] $up_y [expr {$right_x + 0.15}] $cross_low
 
 rect metal1 [expr {$up_right + 0.18}] [expr {$up_y + 0.6}] \
             [expr {$up_right + 0.48}] [expr {$cross_high + 0.15}]
 rect metal1 $left_x [expr {$cross_high - 0.15}] \
             [expr {$up_right + 0.48}] [expr {$cross_high + 0.15}]
 via1 $left_x $cross_high
+
+# ------------------------------------------------------------------------------
+#  Output driver
+# ------------------------------------------------------------------------------
+
+# Gates from outb, the nfet's under the device and the pfet's at its left end
+set drive_gate_y [expr {$drive_n_y - 1.30}]
+set drive_p_gate_x [expr {$drive_p_x - 2.14}]
+
+rect metal1 [expr {$drive_n_x - 0.16}] $drive_gate_y \
+            [expr {$drive_n_x + 0.16}] [expr {$drive_n_y - 1.12}]
+via1 $drive_n_x $drive_gate_y
+via1 $left_x $drive_gate_y
+rect metal2 $drive_n_x [expr {$drive_gate_y - 0.15}] $left_x [expr {$drive_gate_y + 0.15}]
+
+via1 $drive_p_gate_x $drive_p_y
+rect metal2 $drive_p_gate_x [expr {$drive_p_y - 0.15}] $left_x [expr {$drive_p_y + 0.15}]
+
+# Sources to their rings, and each ring to its neighbour
+strap [expr {$drive_n_x - 1.15}] [expr {$drive_n_x - 0.31}] $drive_n_y
+strap [expr {$drive_p_x + 1.95}] [expr {$drive_p_x + 2.86}] [expr {$drive_p_y - 0.395}]
+rect locali [expr {$drive_n_x + 1.00}] [expr {$down_y + 2.66}] \
+            [expr {$core_x - $down_dx - 1.00}] [expr {$down_y + 2.88}]
+rect locali [expr {$drive_p_x + 2.75}] [expr {$up_y + 1.30}] \
+            [expr {$drive_p_x + 2.92}] [expr {$drive_p_y - 1.05}]
+
+# Drains to the out pin above the pfet
+set out_y [expr {$drive_p_y + 1.05}]
+set drive_n_drain_x [expr {$drive_n_x + 0.395}]
+
+rect metal1 [expr {$drive_n_drain_x - 0.115}] [expr {$drive_n_y + 1.0}] \
+            [expr {$drive_n_drain_x + 0.115}] [expr {$out_y + 0.15}]
+rect metal1 [expr {$drive_n_drain_x - 0.115}] [expr {$out_y - 0.15}] \
+            $right_x [expr {$out_y + 0.15}]
+rect metal1 [expr {$right_x - 0.15}] [expr {$drive_p_y + 0.395}] \
+            [expr {$right_x + 0.15}] $out_y
+via1 $right_x $out_y
+rect metal2 [expr {$right_x - 0.15}] $out_y [expr {$right_x + 0.15}] $height
 
 # ------------------------------------------------------------------------------
 #  Ports

@@ -90,16 +90,21 @@ proc path {layer points {width 0.3}} {
     }
 }
 
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via2   [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+# Square array of cuts x cuts vias centred on (x, y), with its metal pads
+proc via_array {via below above x y cuts} {
+    set half [expr {0.2 * $cuts}]
+    set pad  [expr {$half + 0.1}]
+    rect $below [expr {$x - $pad}]  [expr {$y - $pad}]  [expr {$x + $pad}]  [expr {$y + $pad}]
+    rect $above [expr {$x - $pad}]  [expr {$y - $pad}]  [expr {$x + $pad}]  [expr {$y + $pad}]
+    rect $via   [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3   [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+proc via2 {x y {cuts 1}} {
+    via_array via2 metal2 metal3 $x $y $cuts
+}
+
+proc via3 {x y {cuts 1}} {
+    via_array via3 metal3 metal4 $x $y $cuts
 }
 
 proc tag {layer name x y {port 0}} {
@@ -120,14 +125,24 @@ proc tag {layer name x y {port 0}} {
 # carry vdd and vss to SW2, the LNA and the follower. Signals stay on metal2,
 # and supply drops cross them on metal3.
 set core_w      67.0
-set core_h      57.0
 set vss_rail    1.0
 set vddhv_rail  2.7
 set vdd_rail    4.4
 set rail_w      1.0
-set vdd_top     52.0
-set vss_top     54.5
 set strap_w     1.2
+
+# Supply wiring for twice the ff_hot current, read by the em bench. Via
+# arrays are square, so a count of 2 draws four cuts.
+set lna_supply_w      0.8     ;# LNA vss on metal2, vdd on metal3
+set lna_via_cuts      2
+set drop_w            0.8     ;# metal3 drops from the top straps
+set drop_via_cuts     2
+set sw1_ground_w      0.8     ;# SW1 ground between rail and strap
+set sw1_via_cuts      2
+set buf_supply_w      0.3
+set buf_via_cuts      1
+set shifter_supply_w  0.3
+set shifter_via_cuts  1
 
 foreach leaf {loirx_lshift loirx_sw1 loirx_lna loirx_sw2 loirx_buf} {
     read_leaf $leaf
@@ -142,16 +157,23 @@ place loirx_lshift xls_shunt  2.0       7.0
 place loirx_lshift xls_series $series_x 7.0 1
 
 # SW1 puts its ground pin in the gap between the shifters, and the LNA's input
-# pin lies level with SW1's output, so lna_in is a short straight run.
+# pin lies level with SW1's output, so lna_in is a short straight run. The
+# LNA overhangs the series shifter, so both rise with a taller shifter.
+set shifter_top [expr {7.0 + [lindex $size(loirx_lshift) 1]}]
+set sw1_y [expr {max(27.0, $shifter_top + 7.0)}]
 set sw1_x [expr {$gap_mid - [lindex $pins(loirx_sw1,vss) 0]}]
-place loirx_sw1 xsw1 $sw1_x 27.0
+place loirx_sw1 xsw1 $sw1_x $sw1_y
 lassign [pin xsw1 lna_in] input_x input_y
 set lna_x 22.0
 set lna_y [expr {$input_y - [lindex $pins(loirx_lna,in) 1]}]
 place loirx_lna xlna $lna_x $lna_y
 
 # SW2 above the LNA's input side, the follower beside its output
-place loirx_sw2 xsw2 20.5 [expr {$lna_y + [lindex $size(loirx_lna) 1] + 2.5}]
+set sw2_y [expr {$lna_y + [lindex $size(loirx_lna) 1] + 2.5}]
+place loirx_sw2 xsw2 20.5 $sw2_y
+set vdd_top [expr {max(52.0, $sw2_y + [lindex $size(loirx_sw2) 1] + 2.4)}]
+set vss_top [expr {$vdd_top + 2.5}]
+set core_h  [expr {$vdd_top + 5.0}]
 lassign [pin xlna out] output_x output_y
 set buf_x 37.0
 set buf_y [expr {$output_y - [lindex $pins(loirx_buf,in) 1]}]
@@ -177,27 +199,29 @@ run metal4 0 $vss_top $core_w $vss_top $strap_w
 foreach name {xls_shunt xls_series} {
     foreach {label rail} [list vdd $vdd_rail vddhv $vddhv_rail vss $vss_rail] {
         lassign [pin $name $label] x y
-        path metal2 [list $x $y $x $rail]
-        via2 $x $rail
+        path metal2 [list $x $y $x $rail] $shifter_supply_w
+        via2 $x $rail $shifter_via_cuts
     }
 }
 
 # SW1 grounds both rail and strap, the follower the strap alone
 lassign [pin xsw1 vss] x y
-path metal2 [list $x $y $x $vss_rail]
-via2 $x $vss_rail
-via2 $x $vss_strap
+path metal2 [list $x $y $x $vss_rail] $sw1_ground_w
+via2 $x $vss_rail $sw1_via_cuts
+via2 $x $vss_strap $sw1_via_cuts
 lassign [pin xbuf vss] x y
-via2 $x $y
+via2 $x $y $buf_via_cuts
 
-# LNA ground onto the strap, its supply up to the top
+# LNA ground onto the strap, its supply up to the top. The ground run widens
+# away from the series shifter, whose edge lies 0.55 um to its left.
 lassign [pin xlna vss] x y
-path metal2 [list $x $y $x $vss_strap]
-via2 $x $vss_strap
+set x [expr {$x + ($lna_supply_w - 0.3) / 2.0}]
+path metal2 [list $x $y $x $vss_strap] $lna_supply_w
+via2 $x $vss_strap $lna_via_cuts
 lassign [pin xlna vdd] x y
-via2 $x $y
-path metal3 [list $x $y $x $vdd_top]
-via3 $x $vdd_top
+via2 $x $y $lna_via_cuts
+path metal3 [list $x $y $x $vdd_top] $lna_supply_w
+via3 $x $vdd_top $lna_via_cuts
 
 # SW2 supply up, its ground jogs clear of the supply before rising
 lassign [pin xsw2 vdd] x y
@@ -213,17 +237,17 @@ path metal3 [list $jog_x $jog_y $jog_x $vss_top]
 via3 $jog_x $vss_top
 
 lassign [pin xbuf vdd] x y
-via2 $x $y
-path metal3 [list $x $y $x $vdd_top]
-via3 $x $vdd_top
+via2 $x $y $buf_via_cuts
+path metal3 [list $x $y $x $vdd_top] $buf_supply_w
+via3 $x $vdd_top $buf_via_cuts
 
 # Top straps down to the rails at the core's sides
 set vdd_drop 0.6
-via3 $vdd_drop $vdd_top
-path metal3 [list $vdd_drop $vdd_top $vdd_drop $vdd_rail]
+via3 $vdd_drop $vdd_top $drop_via_cuts
+path metal3 [list $vdd_drop $vdd_top $vdd_drop $vdd_rail] $drop_w
 set vss_drop [expr {$core_w - 0.6}]
-via3 $vss_drop $vss_top
-path metal3 [list $vss_drop $vss_top $vss_drop $vss_rail]
+via3 $vss_drop $vss_top $drop_via_cuts
+path metal3 [list $vss_drop $vss_top $vss_drop $vss_rail] $drop_w
 
 # ------------------------------------------------------------------------------
 #  Gate drive

@@ -17,11 +17,11 @@ source [file join [file dirname [info script]] shapes.tcl]
 #  Floorplan
 # ------------------------------------------------------------------------------
 
-set shunt_x     2.70      ;# shunt origin
+set shunt_x     5.70      ;# shunt origin
 set shunt_y     3.50
-set series_x    7.80      ;# series origin
+set series_x   13.80      ;# series origin
 set series_y    4.00
-set width      10.70
+set width      16.70
 set rail_y      1.19      ;# both guard rings' lower edge
 
 # ------------------------------------------------------------------------------
@@ -29,7 +29,7 @@ set rail_y      1.19      ;# both guard rings' lower edge
 # ------------------------------------------------------------------------------
 
 # Gate contacts on the lower side only, so drain fingers can leave upwards
-device nfet_g5v0d10v5 shunt  $shunt_x  $shunt_y  {w 3 l 1 nf 2 topc 0 botc 1}
+device nfet_g5v0d10v5 shunt  $shunt_x  $shunt_y  {w 3 l 4 nf 2 topc 0 botc 1}
 device nfet_g5v0d10v5 series $series_x $series_y {w 4 l 0.5 nf 4 topc 0 botc 1}
 
 # ------------------------------------------------------------------------------
@@ -38,8 +38,8 @@ device nfet_g5v0d10v5 series $series_x $series_y {w 4 l 0.5 nf 4 topc 0 botc 1}
 
 set gate_y [expr {$series_y - 2.12}]
 
-rect metal1 [expr {$shunt_x - 1.125}] [expr {$gate_y - 0.115}] \
-            [expr {$shunt_x + 1.125}] [expr {$gate_y + 0.115}]
+rect metal1 [expr {$shunt_x - 4.125}] [expr {$gate_y - 0.115}] \
+            [expr {$shunt_x + 4.125}] [expr {$gate_y + 0.115}]
 via1 $shunt_x [expr {$gate_y - 0.04}]
 rect metal2 [expr {$shunt_x - 0.15}] 0 [expr {$shunt_x + 0.15}] $gate_y
 
@@ -53,10 +53,10 @@ rect metal2 [expr {$series_x - 0.15}] 0 [expr {$series_x + 0.15}] $gate_y
 # ------------------------------------------------------------------------------
 
 # Rail along both rings' lower edges
-set ground_x [expr {($shunt_x + 2.105 + $series_x - 2.395) / 2.0}]
-rect metal1 [expr {$shunt_x - 2.1}] [expr {$rail_y - 0.13}] \
+set ground_x [expr {($shunt_x + 5.105 + $series_x - 2.395) / 2.0}]
+rect metal1 [expr {$shunt_x - 5.1}] [expr {$rail_y - 0.13}] \
             [expr {$series_x + 2.39}] [expr {$rail_y + 0.13}]
-foreach x [list [expr {$shunt_x - 1.2}] [expr {$shunt_x + 1.2}] \
+foreach x [list [expr {$shunt_x - 4.2}] [expr {$shunt_x + 4.2}] \
                 [expr {$series_x - 1.6}] [expr {$series_x + 1.6}]] {
     mcon $x $rail_y
 }
@@ -65,8 +65,8 @@ rect metal2 [expr {$ground_x - 0.15}] 0 [expr {$ground_x + 0.15}] $rail_y
 
 # Shunt sources strapped to the ring in local interconnect
 foreach side {-1 1} {
-    set inner [expr {$shunt_x + $side * 1.205}]
-    set outer [expr {$shunt_x + $side * 2.045}]
+    set inner [expr {$shunt_x + $side * 4.205}]
+    set outer [expr {$shunt_x + $side * 5.045}]
     rect locali [expr {min($inner, $outer)}] [expr {$shunt_y - 0.3}] \
                 [expr {max($inner, $outer)}] [expr {$shunt_y + 0.3}]
 }

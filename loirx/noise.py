@@ -4,12 +4,14 @@
 
 """Runs benches/noise.spice on the netlist that signoff gives.
 
-The kit's 5 V NMOS model (tnoimod 1) gives an on switch at zero drain voltage
-far too little channel noise. tnoimod 0 restores 4kTR, but altermod needs
-each device's instance name, which the extracted core numbers afresh. The
-switches are therefore found in the netlist: every transistor with its drain
-or source on the inner electrode or on lna_in, which are SW1's series and
-shunt devices and SW2's pair, and nothing else.
+The kit's 5 V models (tnoimod 1) give a device that is on at zero drain
+voltage far too little channel noise. tnoimod 0 restores 4kTR, but altermod
+needs each device's instance name, which the extracted core numbers afresh.
+The devices are therefore found in the netlist and in a first operating
+point: every 5 V device that is on with under 5 mV across its channel (SW1's
+series switch and the on devices of both shifters), and SW2's pair. The
+second run takes the noise with those models altered and writes each
+device's integrated share, which is summed by the net that it serves.
 """
 
 import os
@@ -28,6 +30,7 @@ SWITCHES   = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__nfet_01v8",
 SERIES     = "sky130_fd_pr__nfet_g5v0d10v5"
 DECK       = os.path.join("benches", "noise.spice")
 MARKER     = "* Switch noise models"
+LISTING    = "noise_devices.txt"
 
 
 def switch_devices(text, instance=INSTANCE):
@@ -53,18 +56,148 @@ def switch_devices(text, instance=INSTANCE):
     return switches, series
 
 
+# 5 V devices on at zero drain voltage in the receive state
+HIGH_VOLTAGE = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+ZERO_DRAIN   = 5e-3      # V across the channel
+OVERDRIVE    = 0.3       # V of |vgs| over |vth|
+
+# Each of these must hold at least one such device, and the shifters' latches
+# at least LATCH_DEVICES more (an on pull-up and pull-down in each), whose
+# nets the extracted core leaves unnamed.
+EXPECTED = {
+    "SW1 series switch":   {"inner", "lna_in"},
+    "ser_g driver":        {"ser_g", "vddhv"},
+    "shu_g driver":        {"shu_g", "vss"},
+}
+LATCH_DEVICES = 4
+
+# Noise groups by the nets that a device's channel touches, first match wins
+GROUPS = (
+    ("sw1_series", lambda ends, gate: ends == {"inner", "lna_in"}),
+    ("sw1_shunt",  lambda ends, gate: "inner" in ends),
+    ("sw2",        lambda ends, gate: ends == {"lna_in", "lna_out"}),
+    ("lna",        lambda ends, gate: gate == "lna_in"),
+    ("ser_g",      lambda ends, gate: bool(ends & {"ser_g", "ser_gb"})),
+    ("shu_g",      lambda ends, gate: bool(ends & {"shu_g", "shu_gb"})),
+)
+OP_MARK = "op_state"
+STATE   = ("vds", "vgs", "vth")
+
+
+def high_voltage_devices(text, instance=INSTANCE):
+    """Every 5 V device as (name, drain, gate, source)."""
+    devices = netlist.flatten(netlist.read_subcircuits(text), CHANNEL)
+    found = []
+    for path, cell, nodes in devices:
+        if cell not in HIGH_VOLTAGE:
+            continue
+        if len(nodes) != 4:
+            raise MeasureError(f"{path} ({cell}) has {len(nodes)} nodes, not 4")
+        drain, gate, source, _ = nodes
+        found.append((f"m.{instance}.{path}.m{cell}", drain, gate, source))
+    return found
+
+
+def state_lines(devices):
+    """Lines of the first run: each device's vds, vgs and vth, then quit."""
+    lines = []
+    for index, (name, _, _, _) in enumerate(devices):
+        for parameter in STATE:
+            lines.append(f"let {OP_MARK}_{index}_{parameter} = @{name}[{parameter}]")
+            lines.append(f"print {OP_MARK}_{index}_{parameter}")
+    return lines + ["quit"]
+
+
+def read_states(output, count):
+    """The (vds, vgs, vth) of each device from the first run's output."""
+    values = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0].startswith(OP_MARK + "_"):
+            try:
+                values[words[0]] = float(words[2])
+            except ValueError as error:
+                raise MeasureError(f"unparsed operating point line: {line.strip()}") from error
+    states = []
+    for index in range(count):
+        names = [f"{OP_MARK}_{index}_{parameter}" for parameter in STATE]
+        if not all(name in values for name in names):
+            raise MeasureError(f"the operating point gave no state for 5 V device {index} "
+                               f"of {count}")
+        states.append(tuple(values[name] for name in names))
+    return states
+
+
+def on_at_zero_drain(devices, states):
+    """Names of the devices on at zero drain voltage, each expected role filled."""
+    chosen = []
+    filled = dict.fromkeys(EXPECTED, 0)
+    others = 0
+    for (name, drain, gate, source), (vds, vgs, vth) in zip(devices, states):
+        if abs(vds) > ZERO_DRAIN or abs(vgs) - abs(vth) < OVERDRIVE:
+            continue
+        chosen.append(name)
+        roles = [role for role, ends in EXPECTED.items() if {drain, source} == ends]
+        for role in roles:
+            filled[role] += 1
+        others += not roles
+    empty = [role for role, count in filled.items() if count == 0]
+    if empty:
+        raise MeasureError("no 5 V device on at zero drain voltage for: " + ", ".join(empty))
+    if others < LATCH_DEVICES:
+        raise MeasureError(f"only {others} shifter latch devices on at zero drain voltage, "
+                           f"not {LATCH_DEVICES}")
+    return chosen
+
+
+def device_groups(text, instance=INSTANCE):
+    """Each transistor's noise group by name, from the nets it touches."""
+    devices = netlist.flatten(netlist.read_subcircuits(text), CHANNEL)
+    groups = {}
+    for path, cell, nodes in devices:
+        if len(nodes) != 4:
+            continue
+        drain, gate, source, _ = nodes
+        ends = {drain, source}
+        name = f"m.{instance}.{path}.m{cell}"
+        groups[name] = next((group for group, test in GROUPS if test(ends, gate)), "other")
+    return groups
+
+
+def noise_shares(listing, groups):
+    """Percent of the integrated noise power by group, from 'print all'."""
+    total = None
+    power = dict.fromkeys([group for group, _ in GROUPS] + ["other"], 0.0)
+    for line in listing.splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=" or not words[0].startswith("inoise_total"):
+            continue
+        value = float(words[2])
+        if words[0] == "inoise_total":
+            total = value
+        elif words[0][len("inoise_total."):] in groups:
+            power[groups[words[0][len("inoise_total."):]]] += value ** 2
+    if not total or total <= 0:
+        raise MeasureError("the noise listing holds no inoise_total")
+    named = sum(value for group, value in power.items() if group != "other")
+    if named <= 0:
+        raise MeasureError("the noise listing names none of the channel's devices")
+    power["other"] = max(total ** 2 - named, 0.0)
+    return {group: 100 * value / total ** 2 for group, value in power.items()}
+
+
 def alter_lines(switches):
     return [f"altermod {name} tnoimod = 0" for name in switches]
 
 
-def control_lines(switches, series):
+def control_lines(altered, series):
     conductance = " + ".join(f"@{name}[gds]" for name in series)
     lines = [
         f"let r_sw1_ohm = 1 / ({conductance})",
         "let sw1_4ktr_nv = 1e9 * sqrt(4 * 1.380649e-23 * v(kelvin) * r_sw1_ohm)",
         "print r_sw1_ohm sw1_4ktr_nv",
     ]
-    return lines + alter_lines(switches)
+    return lines + alter_lines(altered)
 
 
 def channel_netlist(cells):
@@ -106,9 +239,22 @@ def main():
         # Until the core is listed, the channel comes from the deck's own file.
         text, listed = channel_netlist(cells)
         switches, series = switch_devices(text)
+        candidates = high_voltage_devices(text)
+        groups = device_groups(text)
         with open(DECK) as handle:
-            deck = write_deck(header, cells, handle.read(),
-                              control_lines(switches, series), listed)
+            template = handle.read()
+
+        # Operating state of every 5 V device
+        deck = write_deck(header, cells, template, state_lines(candidates), listed)
+        result = run_deck(deck, folder, "noise_state.sp")
+        if result.returncode != 0:
+            raise MeasureError("the operating-point run failed (noise_state.sp)")
+        states = read_states(result.stdout, len(candidates))
+        quiet = on_at_zero_drain(candidates, states)
+
+        # Noise with every such device and SW2 at tnoimod 0
+        altered = switches + [name for name in quiet if name not in switches]
+        deck = write_deck(header, cells, template, control_lines(altered, series), listed)
     except (OSError, MeasureError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
@@ -119,6 +265,17 @@ def main():
     if result.returncode != 0 or "vn_uvrms" not in result.stdout:
         print("noise: the ngspice run failed or gave no noise figure", file=sys.stderr)
         return 1
+
+    try:
+        with open(os.path.join(folder, LISTING)) as handle:
+            shares = noise_shares(handle.read(), groups)
+    except (OSError, MeasureError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    print(f"tnoimod_devices = {len(altered)}")
+    for group, share in shares.items():
+        print(f"share_{group}_pct = {share:.4g}")
+    print(f"share_gate_drive_pct = {shares['ser_g'] + shares['shu_g']:.4g}")
     return 0
 
 

@@ -57,3 +57,94 @@ def test_port_count_mismatch_fails():
 def test_missing_channel_fails():
     with pytest.raises(MeasureError, match="no subcircuit loirx_rx"):
         switch_devices(read("extracted.spice").replace("loirx_rx", "other"))
+
+
+# Devices on at zero drain voltage
+
+from loirx.noise import (device_groups, high_voltage_devices, noise_shares,
+                         on_at_zero_drain, read_states)
+
+ON_HIGH, ON_LOW, OFF = (0.0, -3.0, -0.8), (0.0, 1.6, 0.8), (3.0, 0.0, 0.8)
+
+# Receive state of the shifters case: series on, ser_g high, shu_g low
+RECEIVE = [ON_LOW, OFF, ON_HIGH, OFF, OFF, ON_LOW, ON_HIGH, ON_LOW, ON_LOW, ON_HIGH]
+
+
+def state_output(states):
+    lines = []
+    for index, values in enumerate(states):
+        for parameter, value in zip(("vds", "vgs", "vth"), values):
+            lines.append(f"op_state_{index}_{parameter} = {value:e}")
+    return "\n".join(lines)
+
+
+def test_receive_state_picks_the_on_devices():
+    devices = high_voltage_devices(read("shifters.spice"))
+    assert [name.split(".")[2] for name, *_ in devices] == [f"x{i}" for i in range(10)]
+    chosen = on_at_zero_drain(devices, read_states(state_output(RECEIVE), 10))
+    assert [name.split(".")[2] for name in chosen] == ["x0", "x2", "x5", "x6", "x7", "x8", "x9"]
+
+
+def test_a_drain_voltage_excludes_a_latch_device():
+    devices = high_voltage_devices(read("shifters.spice"))
+    states = list(RECEIVE)
+    states[6] = (0.2, -3.0, -0.8)
+    with pytest.raises(MeasureError, match="only 3 shifter latch devices"):
+        on_at_zero_drain(devices, states)
+
+
+def test_missing_gate_driver_fails():
+    devices = high_voltage_devices(read("shifters.spice"))
+    states = list(RECEIVE)
+    states[2] = OFF
+    with pytest.raises(MeasureError, match="ser_g driver"):
+        on_at_zero_drain(devices, states)
+
+
+def test_missing_latch_devices_fail():
+    devices = high_voltage_devices(read("shifters.spice"))
+    states = list(RECEIVE)
+    states[8] = OFF
+    with pytest.raises(MeasureError, match="only 3 shifter latch devices"):
+        on_at_zero_drain(devices, states)
+
+
+def test_missing_state_fails():
+    with pytest.raises(MeasureError, match="no state for 5 V device 9"):
+        read_states(state_output(RECEIVE[:9]), 10)
+
+
+def test_garbled_state_fails():
+    with pytest.raises(MeasureError, match="unparsed"):
+        read_states(state_output(RECEIVE).replace("op_state_3_vgs = ", "op_state_3_vgs = x"), 10)
+
+
+# Noise shares
+
+def test_shares_by_group_known_answer():
+    groups = device_groups(read("shifters.spice"))
+    shares = noise_shares(read("listing.txt"), groups)
+    # 16 + 4 + 1 + 0.25 of 25 (uV squared)
+    assert shares["lna"] == pytest.approx(64.0)
+    assert shares["sw1_series"] == pytest.approx(16.0)
+    assert shares["ser_g"] == pytest.approx(4.0)
+    assert shares["shu_g"] == pytest.approx(1.0)
+    assert shares["other"] == pytest.approx(15.0)
+
+
+def test_shares_do_not_depend_on_order():
+    groups = device_groups(read("shifters.spice"))
+    lines = read("listing.txt").splitlines()
+    reordered = "\n".join([lines[0]] + lines[1:][::-1])
+    assert noise_shares(reordered, groups) == noise_shares(read("listing.txt"), groups)
+
+
+def test_listing_without_total_fails():
+    groups = device_groups(read("shifters.spice"))
+    with pytest.raises(MeasureError, match="no inoise_total"):
+        noise_shares("\n".join(read("listing.txt").splitlines()[1:]), groups)
+
+
+def test_listing_of_other_devices_fails():
+    with pytest.raises(MeasureError, match="names none"):
+        noise_shares(read("listing.txt"), {"m.xrx.x99.mother": "lna"})

@@ -14,9 +14,9 @@ C {devices/iopin.sym} 40 -320 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} 40 -280 0 0 {name=p4 lab=vss}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=Mp
-W=30.6
-L=0.55
-nf=6
+W=16
+L=0.5
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -31,15 +31,17 @@ C {devices/lab_pin.sym} 320 -330 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l3 lab=out}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l4 lab=vdd}
-T {PMOS 30.6/0.55, six 5.1 um fingers.
-2.5 times the NMOS width puts the trip point near
-0.88 V at tt. The even finger count leaves sources
-at both ends, next to the dummy gates.} 380 -360 0 0 0.3 0.3 {}
+T {PMOS 16/0.5, four 4 um fingers.
+Two thirds of the NMOS width: the trip point sits
+near 0.8 V at tt and the current stays near 420 uA,
+since a wider PMOS raised it past 0.9 mW at tt.
+The even finger count leaves sources at both ends,
+next to the dummy gates.} 380 -360 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -180 0 0 {name=Mn
-W=12.2
-L=0.55
-nf=2
+W=24.4
+L=0.5
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -54,13 +56,13 @@ C {devices/lab_pin.sym} 320 -210 0 1 {name=l5 lab=out}
 C {devices/lab_pin.sym} 280 -180 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 320 -150 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 -180 0 1 {name=l8 lab=vss}
-T {NMOS 12.2/0.55, two 6.1 um fingers.
-Width sets 402 uA at tt. L 0.55 um holds A at 23.7
-at ff_hot, and 0.5 um on the PMOS alone fell to 21.8.
-The input is 147 fF with out held, over the 130 fF
-gate target, because the extra width lowers the
-ss_hot gate noise from 4.04 nV/rtHz (11 and 27.5 um)
-to 3.83, more than the noise gain gives back.} 380 -220 0 0 0.3 0.3 {}
+T {NMOS 24.4/0.5, four 6.1 um fingers.
+It carries over half the channel noise at ss_hot, so
+it is twice the first cut's width for its gm at that
+corner's 230 uA. L 0.5 um keeps the input capacitance
+down. Schematic sweep: 7.00 uVrms at ss_hot, 19.59 dB
+at ff_hot and 0.80 mW at tt, against 7.56, 19.70 and
+0.81 for the 12.2/0.55 NMOS with a 30.6 um PMOS.} 380 -220 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -300 0 0 {name=Cf
 W=1

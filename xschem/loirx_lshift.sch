@@ -69,7 +69,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -330 0 1 {name=l9 lab=vddhv}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l10 lab=outb}
-C {devices/lab_pin.sym} 620 -270 0 1 {name=l11 lab=out}
+C {devices/lab_pin.sym} 620 -270 0 1 {name=l11 lab=mid}
 C {devices/lab_pin.sym} 620 -300 0 1 {name=l12 lab=vddhv}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -300 0 0 {name=Mpullup_outb
 W=1
@@ -86,10 +86,10 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -330 0 1 {name=l13 lab=vddhv}
-C {devices/lab_pin.sym} 880 -300 0 0 {name=l14 lab=out}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l14 lab=mid}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l15 lab=outb}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l16 lab=vddhv}
-T {Pull-ups: 1/1, kept weak with long L so the\npull-downs win at fs, -20 C, 1.62 V against 3.6 V.\nThey still charge the series switch gate in under 2 ns.} 1000 -360 0 0 0.3 0.3 {}
+T {Pull-ups: 1/1, kept weak with long L so the\npull-downs win at fs, -20 C, 1.62 V against 3.6 V.\nThey now drive only the output driver's gates.} 1000 -360 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -180 0 0 {name=Mpulldown_out
 W=4
@@ -105,7 +105,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -210 0 1 {name=l17 lab=out}
+C {devices/lab_pin.sym} 620 -210 0 1 {name=l17 lab=mid}
 C {devices/lab_pin.sym} 580 -180 0 0 {name=l18 lab=inb}
 C {devices/lab_pin.sym} 620 -150 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 620 -180 0 1 {name=l20 lab=vss}
@@ -128,3 +128,41 @@ C {devices/lab_pin.sym} 880 -180 0 0 {name=l22 lab=in}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 920 -180 0 1 {name=l24 lab=vss}
 T {Pull-downs: 4/0.5 with only a 1.62 V gate drive.\nAt 1/0.5 the latch took 54 ns to flip at fs_cold and at\n2/0.5 it took 1.4 ns, so 4 um leaves a 2x margin past that knee.} 1000 -160 0 0 0.3 0.3 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -300 0 0 {name=Mdrive_p
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -330 0 1 {name=l25 lab=vddhv}
+C {devices/lab_pin.sym} 1280 -300 0 0 {name=l26 lab=outb}
+C {devices/lab_pin.sym} 1320 -270 0 1 {name=l27 lab=out}
+C {devices/lab_pin.sym} 1320 -300 0 1 {name=l28 lab=vddhv}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 -180 0 0 {name=Mdrive_n
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -210 0 1 {name=l29 lab=out}
+C {devices/lab_pin.sym} 1280 -180 0 0 {name=l30 lab=outb}
+C {devices/lab_pin.sym} 1320 -150 0 1 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 1320 -180 0 1 {name=l32 lab=vss}
+T {Output driver: 4/0.5 over 2/0.5, from outb.\nIn the receive state its on device holds the SW1 gate\nwith an eighth of a 1/1 pull-up's resistance, so the\ngate's own noise reaching the input falls about eightfold.\nThe latch now sees only the driver's gates.} 1400 -360 0 0 0.3 0.3 {}

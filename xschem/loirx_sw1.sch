@@ -39,7 +39,7 @@ Every extra micron adds about 2.4 fF at the LNA input.} 380 -340 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -100 0 0 {name=Mshunt
 W=6
-L=1
+L=4
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -55,8 +55,10 @@ C {devices/lab_pin.sym} 320 -130 0 1 {name=l5 lab=pmut}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l6 lab=shu_g}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l8 lab=vss}
-T {Shunt 6/1 in two fingers, 980 ohm at ss_hot with a 3.0 V gate.
-L is 1 um because at 0.5 um the off shunt leaked 136 pA at ff_hot
-with pmut at the 1.0 V trip point (29 pA at 4/1), which drifted the
-floating input past the recovery limit. The shared middle drain halves
-the junction on pmut.} 380 -140 0 0 0.3 0.3 {}
+T {Shunt 6/4 in two fingers, about 4 kohm with a 3.0 V gate.
+Its subthreshold current was the floating input's main leak:
+39 pA of 44 pA at ff_hot with 6/1 and pmut at the 0.81 V trip
+point, a drift of about 1.7 mV/us at out. At 6/4 it leaks 0.7 pA.
+The burst's 32 V edges through 23 fF still leave the inner
+electrode above -0.6 V. The shared middle drain halves the
+junction on pmut.} 380 -140 0 0 0.3 0.3 {}
