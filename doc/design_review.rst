@@ -129,6 +129,108 @@ The two cases from a second reading of the plan are resolved as follows.
 - The assembled core is never checked or extracted (R11): fixed. The core is drawn, listed with its layout, and signed off in its own configuration.
 - SW2 opens while the PMUT still rings (R12): fixed in the PMUT model and the frame, covered by the echo bench's ``ring_v`` and the recovery row.
 
+The third round read the drawn core, its benches and its model again, and then the column's plan. Its findings on the drawn core are fixed here. Those on the model, the supply and the documents, and those on the column, are listed with the work that will cover them.
+
+.. list-table:: Third round
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The noise at ss_hot was 7.94 uVrms against 8 on the extracted core, and 8.00 once the level shifter's on pull-up on ``ser_g`` was counted with tnoimod 0, so any change in extraction or models flipped the row.
+     - high
+     - Every 5 V device on at zero drain voltage in the receive state gets tnoimod 0, found in the netlist from a first operating point (SW1's series switch, both shifters' drivers and latch devices), and the bench fails where an expected device is missing. The LNA is 24.4/0.5 um NMOS and 16/0.5 um PMOS.
+     - ``noise`` on the extracted core: 7.11 uVrms at ss_hot with 14 devices altered, and the own row ``noise_margin`` (at most 7.4 uVrms at every corner) in ``signoff/loirx_rx.toml``
+   * - R21
+     - At ff_hot the LNA NMOS drain strap, one 0.23 um metal1 column, carried 716 uA, 3.1 mA/um against the kit's 2.8.
+     - high
+     - Every LNA diffusion column is 0.36 um of metal1, and the out straps and bus are 0.8 um of metal2.
+     - ``em`` bench: 0.359 mA on each 0.36 um column at ff_hot, 0.36 of the limit, and the own row ``em_ratio`` (at most 0.5 at every corner)
+   * - R22
+     - Every via2 and via3 of the core was one cut, the LNA's at 0.72 to 0.79 mA against 0.48 mA a cut, and its 0.3 um metal2 ground ran at 85% of its limit.
+     - high
+     - 2 x 2 via arrays and 0.8 um runs on every supply and LNA path, with the widths and cut counts held in named variables of the layout scripts.
+     - ``em`` bench, which reads the same variables: worst 0.413 at ff_hot (the four-cut via3 drops and SW1's ground via2)
+   * - R23
+     - The noise of ``ser_g`` reached the input through SW1's gate capacitance, about 6% of the noise power at ss_hot, and the noise bench did not count it.
+     - medium
+     - The shifter has a 5 V output driver (4/0.5 over 2/0.5 um), whose on device holds the gate with an eighth of the latch pull-up's resistance.
+     - ``noise`` at ss_hot prints each group's share: ``ser_g`` and ``shu_g`` together 1.04%. ``lshift_flip`` at fs_cold: 0.35 and 0.77 ns, far inside the 104 ns gaps
+   * - R24
+     - The supply's transfer to ``out`` is not bounded by any bench or line of the datasheet.
+     - medium
+     - A ``psr`` bench and the rails' noise limits in the datasheet.
+     - Not built yet: the supply, range and model work that follows this margin work
+   * - R25
+     - The follower's output range after SW2's pedestal is not stated.
+     - low
+     - A range bench and the echo pressure at 1 dB compression.
+     - Not built yet, as R24
+   * - R26
+     - The SNR was built on the model's own noise, about 0.36 dB optimistic at ss_hot.
+     - medium
+     - The SNR takes the ``.noise`` output spectrum.
+     - Not built yet, as R24
+   * - R27
+     - Four mutations of the model pass every test.
+     - medium
+     - Known-answer tests for every figure of the model.
+     - Not built yet, as R24
+   * - R28
+     - The model bench accepts four corner files of five and a corner given twice.
+     - medium
+     - Each refused with the file and line named.
+     - Not built yet, as R24
+   * - R29
+     - The results table takes its sources from a table in the code.
+     - low
+     - Sources from signoff's record of the run.
+     - Not built yet, as R24
+   * - R33
+     - The recovery figure read one point at the check, which falls near a zero crossing of the PMUT's ring, and the worst deviation within half a period was 6.0 mV at ff_hot. The drift at ff_hot came from leakage on the floating input.
+     - high
+     - The figure is the worst phase: the offset from the reference mean plus the 2.4 MHz amplitude, fitted over one period centred on the check. The off SW1 shunt, 39 of the 44 pA that left the floating input at ff_hot, is now 6/4 um and leaks 0.7 pA.
+     - ``echo`` on the extracted core at every corner: 3.00 mV at ff_hot (1.06 mV of offset) to 3.58 mV at sf_cold, the locked recovery row and the own row ``recovery_margin`` (at most 4.5 mV at every corner)
+   * - R34
+     - The start-up row took settling times and never the state, so a channel with its shifters' outputs exchanged powered up with the PMUT on the LNA and passed.
+     - medium
+     - The start-up bench fails unless ``shu_g`` ends within 50 mV of vddhv, ``ser_g`` within 50 mV of 0 V and ``lna_out`` within 5 mV of ``lna_in``.
+     - ``startup`` at every corner, and the planted fault ``shifter_outputs_exchanged_at_startup``, which it catches
+   * - R35
+     - The reset loop was probed only with the series switch on, while the burst state had about 6 degrees less.
+     - medium
+     - The loop bench probes the reset loop in both states and reports the worse. A double-injection probe agreed with the cut within 1.7 degrees at five corners.
+     - ``loop``: 55.1 degrees at ff_hot (burst state) on the extracted core, the worst corner. The column's loop bench belongs to the column work
+   * - R36
+     - The ``loop_formula`` row cannot fail, since its capacitance channels measure the return channel's own admittances.
+     - medium
+     - A, Cf and Cp from independent runs, and the return swept to 1 Hz against a DC-held copy.
+     - Not built yet, as R24
+   * - R37
+     - The mismatch run reports no spread of the output's DC level.
+     - low
+     - The mismatch run prints it.
+     - Not built yet, as R24
+   * - R30
+     - A pfet_01v8 power gate in triode is dominated by flicker noise at ss_hot.
+     - high
+     - A pfet_01v8_hvt header sized from a ``.noise`` run.
+     - Belongs to the column, not built yet
+   * - R31
+     - A low-resistance column select takes the reset loop's margin under 45 degrees.
+     - high
+     - A window for the select's resistance and a column loop row.
+     - Belongs to the column, not built yet
+   * - R32
+     - The column's additions cost noise that the old core could not take.
+     - high
+     - The column is built on the repaired core (7.11 uVrms at ss_hot).
+     - Belongs to the column, not built yet
+
 2 Budgets not met
 =================
 

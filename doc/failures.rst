@@ -74,3 +74,24 @@ Each failure met while designing the channel is kept here with its cause and fix
    * - Model gain 30.9 dB against the channel's 19.9 dB at tt
      - The gain equation took A as a positive magnitude, while the bench measures the inverting LNA's A near -32.
      - The equation is written for the signed A, A C_INNER / (C_sum - A Cf). The model's gain now agrees within 0.0003 dB at every corner.
+   * - Recovery 0.02 to 2.36 mV over the corners while the output still rang with 2 to 3.7 mV at the check
+     - The row read ``out`` at one instant, a whole number of ring periods after the burst end, and the bench PMUT rings at the burst frequency, so the instant fell near a zero crossing of the ring.
+     - The recovery is the offset from the reference mean plus the 2.4 MHz amplitude, both fitted over one period centred on the check (worst phase). On the drawn core as it was, this read 5.09 mV at ff_hot (3.18 mV of offset).
+   * - Floating input drifting 1.7 mV/us at ``out`` at ff_hot, offset 3.2 mV at the check
+     - 39 pA of the 44 pA that leaves the floating input at 85 C was the subthreshold current of the off 6/1 um shunt, with its drain at the 0.81 V trip point. The junctions and gmin on the node make up the rest.
+     - Shunt lengthened to 6/4 um in two fingers, 0.7 pA. On the extracted core the offset at ff_hot is 1.06 mV and the worst-phase recovery 3.00 mV.
+   * - ``ser_g`` noise 7.3% of the channel's noise power at ss_hot, once the shifter's pull-up had tnoimod 0
+     - The 1/1 um latch pull-up held SW1's series gate high in the receive state, and its channel noise reached the input through the switch's gate capacitance.
+     - A 5 V output driver (4/0.5 over 2/0.5 um) after the latch holds the gate with an eighth of the resistance. The gate drivers give 1.04% of the noise at ss_hot on the extracted core.
+   * - Power 0.95 mW at tt with the LNA resized to an NMOS twice as wide and a PMOS 0.7 times as wide at L 0.5 um
+     - The wider PMOS raised the self-biased current with the NMOS, past the 0.9 mW row.
+     - PMOS 16 um (two thirds of the 24.4 um NMOS), from a schematic sweep of seven sizes: 0.81 mW at tt, 7.11 uVrms at ss_hot and 18.99 dB at ff_hot on the extracted core.
+   * - Start-up row met with the level shifters' outputs exchanged
+     - The start-up bench took each node's settling time against its own final value and never checked the state it settled in, so a channel that powered up with the PMUT on the LNA passed.
+     - The bench fails unless ``shu_g`` ends within 50 mV of vddhv, ``ser_g`` within 50 mV of 0 V and ``lna_out`` within 5 mV of ``lna_in``. The planted fault now fails the start-up row too.
+   * - Reset loop margin 56.2 degrees reported while the burst state had 50.4 at ff_hot
+     - The loop bench probed the reset loop only with the series switch on. In the burst state ``lna_in`` loses the PMUT's 262 fF and the loop crosses near 570 MHz.
+     - The bench probes both states and reports the worse, 55.1 degrees at ff_hot on the extracted core with the resized LNA. A double-injection probe agreed with the cut probe within 1.7 degrees.
+   * - LNA drain strap at 3.1 mA/um and single via2 and via3 cuts at up to 0.79 mA at ff_hot
+     - The core was drawn with minimum straps and one cut at every via, and the LNA draws 0.72 mA at ff_hot.
+     - Metal1 columns of 0.36 um, 0.8 um metal2 and metal3 runs and 2 x 2 via arrays on every supply and LNA path. The ``em`` bench reads 0.41 of the kit's limit at worst, at ff_hot.

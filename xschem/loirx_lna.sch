@@ -33,8 +33,8 @@ C {devices/lab_pin.sym} 320 -270 0 1 {name=l3 lab=out}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l4 lab=vdd}
 T {PMOS 16/0.5, four 4 um fingers.
 Two thirds of the NMOS width: the trip point sits
-near 0.8 V at tt and the current stays near 420 uA,
-since a wider PMOS raised it past 0.9 mW at tt.
+near 0.75 V at tt with 399 uA. At 21.4 um (0.7 times
+the first PMOS) the channel took 0.95 mW at tt.
 The even finger count leaves sources at both ends,
 next to the dummy gates.} 380 -360 0 0 0.3 0.3 {}
 
