@@ -7,7 +7,7 @@ LOIRX receive channel
 
 LOIRX is the receive channel of one pixel of an ultrasonic fingerprint sensor in SKY130. A two-electrode AlN PMUT is driven on its outer electrode by a 32 V pulser and sensed on its inner electrode, so the channel needs no high-voltage T/R switch. During the burst a series switch of 5 V devices (SW1) isolates the inner electrode while its shunt holds the electrode at ground, and a 1.8 V transmission gate (SW2) holds a self-biased inverter LNA at its trip point. After the burst the switches release in a fixed order, the LNA becomes a charge amplifier around a 1 x 1 um MIM capacitor, and a PMOS source follower in its own n-well drives the 1 pF sampling load. A SystemVerilog sequencer, clocked at 19.2 MHz, makes the four-cycle 2.4 MHz burst and the switch timing.
 
-The analog core ``loirx_rx`` is drawn in Magic and occupies 67 x 57 um under the 80 um PMUT. Every analog figure below comes from its extracted netlist, unless the table says otherwise.
+The analog core ``loirx_rx`` is drawn in Magic and occupies 68 x 59 um under the 80 um PMUT. Every analog figure below comes from its extracted netlist, unless the table says otherwise.
 
 .. code-block:: text
 
@@ -110,7 +110,7 @@ The echo of the specification arrives 5.84 us after the burst starts.
 4 Electrical characteristics
 ============================
 
-The table below gives each row of the specification at its worst corner. All figures come from one run of ``signoff run signoff/loirx.toml`` on 2026-12-22. The corners are tt (1.80 V, 27 C), sf_cold and fs_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with vddhv from 3.0 to 3.6 V and the resistors and capacitors at their corners. Note that the kit's fs section makes the NMOS slow and the PMOS fast.
+The table below gives each row of the specification at its worst corner. All figures come from one run of ``signoff run signoff/loirx.toml --only spec`` (``make datasheet``) on 2026-12-22. The corners are tt (1.80 V, 27 C), sf_cold and fs_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with vddhv from 3.0 to 3.6 V and the resistors and capacitors at their corners. Note that the kit's fs section makes the NMOS slow and the PMOS fast.
 
 .. list-table::
    :header-rows: 1
@@ -124,79 +124,79 @@ The table below gives each row of the specification at its worst corner. All fig
      - Source
    * - Integrated noise, 1.9 to 2.9 MHz, referred to the PMUT source
      - at most 8 uVrms
-     - 7.94 uVrms
+     - 7.11 uVrms
      - ss_hot
-     - 0.06 uVrms
+     - 0.89 uVrms
      - extracted core, ``.noise``
    * - Gain from the PMUT source to out at 2.4 MHz
      - at least 18 dB
-     - 18.94 dB
+     - 18.99 dB
      - ff_hot
-     - 0.94 dB
+     - 0.99 dB
      - extracted core, ``.ac``
    * - LNA gate during the burst, VDD minus the highest gate voltage
      - at least -0.2 V
-     - 0.77 V
+     - 0.87 V
      - fs_cold
-     - 0.97 V
+     - 1.07 V
      - extracted core, transient
    * - LNA gate during the burst, lowest gate voltage
      - at least -0.2 V
-     - 0.70 V
+     - 0.63 V
      - sf_cold
-     - 0.90 V
+     - 0.83 V
      - extracted core, transient
-   * - Output 2.5 us after the burst against its mean before the echo
+   * - Output 2.5 us after the burst against its mean before the echo, worst phase of the ring
      - at most 5 mV
-     - 2.36 mV
-     - ff_hot
-     - 2.64 mV
+     - 3.58 mV
+     - sf_cold
+     - 1.42 mV
      - extracted core, transient
    * - The same over six mismatch samples
      - at most 5 mV
-     - 0.169 mV
+     - 3.330 mV
      - tt
-     - 4.83 mV
+     - 1.67 mV
      - extracted core, transient
    * - Power from both rails
      - at most 0.9 mW
-     - 0.825 mW
+     - 0.808 mW
      - tt
-     - 0.075 mW
+     - 0.092 mW
      - extracted core, transient
    * - Echo gain, whole channel with its sequencer
      - at least 18 dB
-     - 18.85 dB
+     - 18.95 dB
      - ff_hot
-     - 0.85 dB
+     - 0.95 dB
      - extracted core, transient
    * - Receive loop phase margin
      - at least 60 deg
-     - 180 deg
-     - every corner
-     - no unity crossing
-     - extracted core, ``.ac``
-   * - Reset loop phase margin
-     - at least 45 deg
-     - 56.2 deg
+     - 133.1 deg
      - sf_cold
-     - 11.2 deg
+     - 73.1 deg
      - extracted core, ``.ac``
-   * - Start-up, both rails in either order
+   * - Reset loop phase margin, worse of the burst state and the state before SW2 opens
+     - at least 45 deg
+     - 55.1 deg
+     - ff_hot
+     - 10.1 deg
+     - extracted core, ``.ac``
+   * - Start-up, both rails in either order, ending in the safe state
      - at most 1000 ns
-     - 1.5 ns
-     - fs_cold, ss_hot
-     - 998.5 ns
+     - 0 ns
+     - every corner
+     - 1000 ns
      - extracted core, transient
    * - Pulse-echo SNR at 67 Pa peak to peak, channel noise only
      - at least 22 dB
-     - 26.05 dB
+     - 26.76 dB
      - ss_hot
-     - 4.05 dB
+     - 4.76 dB
      - model
    * - Model in-band gain against the transistors
      - at most 1 dB
-     - 0.0002 dB
+     - 0.0005 dB
      - ss_hot
      - 1.0 dB
      - model and extracted core
@@ -226,15 +226,15 @@ The table below gives each row of the specification at its worst corner. All fig
      - OpenROAD
    * - Noise, stretch
      - at most 5 uVrms
-     - 7.94 uVrms
+     - 7.11 uVrms
      - ss_hot
      - missed at every corner
      - extracted core
    * - Pulse-echo SNR, stretch
      - at least 27 dB
-     - 26.05 dB
+     - 26.76 dB
      - ss_hot
-     - missed at ss_hot and ff_hot
+     - missed at ss_hot
      - model
 
 The transient rows simulate the extracted core with four kit ``sky130_fd_sc_hd__buf_2`` cells as the sequencer's output drivers, taken from the kit's SPICE netlist, and the sequencer itself in Icarus through ngspice's d_cosim. The receive noise is a true ``.noise`` figure of the static receive state. The SNR is a model estimate that combines that noise with the echo's transient.
@@ -243,7 +243,34 @@ Every row at every corner is in the next table, generated from the values of the
 
 .. include:: results.rst
 
-The core alone is also signed off by ``signoff run signoff/loirx_rx.toml``: zero DRC errors in Magic's full rules and in the kit's KLayout deck, an LVS match of the core with its five leaves, and the noise row at tt, ss_hot and ff_hot (6.50, 7.94 and 7.69 uVrms). Magic extracts 151 fF of wiring capacitance in the core.
+The core alone is also signed off by ``signoff run signoff/loirx_rx.toml``: zero DRC errors in Magic's full rules and in the kit's KLayout deck, an LVS match of the core with its five leaves, and the three margin rows below at every corner on the extracted core, with the noise row beside them. Magic extracts 167.8 fF of wiring capacitance in the core. The margin rows are the core's own and are not rows of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Bench
+   * - Noise with every 5 V device on at zero drain voltage at tnoimod 0
+     - at most 7.4 uVrms
+     - 7.11 uVrms
+     - ss_hot
+     - ``noise``
+   * - Recovery at the worst phase of the ring
+     - at most 4.5 mV
+     - 3.58 mV
+     - sf_cold
+     - ``echo``
+   * - Worst wire or via current against the kit's DC limit at 90 C
+     - at most 0.5
+     - 0.413
+     - ff_hot
+     - ``em``
+
+The noise bench finds the 5 V devices that are on with under 5 mV across their channel in a first operating point, gives them and SW2 tnoimod 0, and fails if SW1's series switch, either gate driver or four latch devices of the shifters are not among them. It prints each group's share of the noise power. At ss_hot the LNA gives 81.1%, SW1's series switch 14.8%, the two gate drivers and their latches 1.04%, and the rest 3.1%.
 
 5 Typical curves
 ================
@@ -252,7 +279,7 @@ The gain from the PMUT source to out is flat across the band at every corner. Th
 
 .. image:: gain.png
 
-The noise density referred to the PMUT source is shown next, from the same bench's ``.noise`` run of the receive state. The LNA's gate noise, multiplied by the noise gain of about 1.85, dominates it.
+The noise density referred to the PMUT source is shown next, from the same bench's ``.noise`` run of the receive state. The LNA's gate noise, multiplied by the noise gain (C_INNER + Cp + Cf) / C_INNER, dominates it.
 
 .. image:: noise.png
 
@@ -260,7 +287,7 @@ The pulse-echo frame at tt, with the frame's events marked, comes from the echo 
 
 .. image:: echo_tt.png
 
-The model predicts the SNR against the echo's pressure and against parasitic capacitance added at the LNA input, at ss_hot, the corner of lowest SNR. With the PMUT's own thermal noise (the medium's pressure noise through the PMUT, 20.7 nV/rtHz at ``vs`` at resonance at 27 C and 22.6 nV/rtHz at 85 C) the SNR at 67 Pa falls from 26.1 to 17.0 dB, since that noise is larger than the channel's.
+The model predicts the SNR against the echo's pressure and against parasitic capacitance added at the LNA input, at ss_hot, the corner of lowest SNR. With the PMUT's own thermal noise (the medium's pressure noise through the PMUT, 20.7 nV/rtHz at ``vs`` at resonance at 27 C and 22.6 nV/rtHz at 85 C) the SNR at 67 Pa falls from 26.8 to 17.1 dB, since that noise is larger than the channel's.
 
 .. image:: snr.png
 
@@ -269,7 +296,166 @@ The model predicts the SNR against the echo's pressure and against parasitic cap
 6 Layout
 ========
 
-The core is placed and wired by one Magic script from five leaves, each drawn by its own script from the kit's device generators. The level-shifter twins sit at the bottom left on three metal3 supply rails, SW1 above them, the LNA in the middle with SW2 over its input side, and the follower with its bias resistor on the right. The ``lna_in`` wire runs 2 um from SW1 to the LNA and leaves on the LNA's input side only, away from every ``lna_out`` wire. The 1 x 1 um MIM is drawn as its own box, below the generator's 2 um. The drawn LNA has 1.69 fF of wiring capacitance from its input to its output beside the MIM, most of it gate poly against the generated drain contacts.
+The core is placed and wired by one Magic script from five leaves, each drawn by its own script from the kit's device generators. The level-shifter twins sit at the bottom left on three metal3 supply rails, each with its 5 V output driver above its latch, SW1 with its 6/4 um shunt above them, the LNA in the middle with SW2 over its input side, and the follower with its bias resistor on the right. The ``lna_in`` wire runs 2 um from SW1 to the LNA and leaves on the LNA's input side only, away from every ``lna_out`` wire. The 1 x 1 um MIM is drawn as its own box, below the generator's 2 um.
+
+The table below gives every path that the ``em`` bench checks, with its current at ff_hot's operating point from ``signoff run signoff/loirx_rx.toml`` on 2026-12-22. Each ratio is the current over the kit's average DC limit at 90 C (metal1 and metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um, via1 0.29 mA, via2 and via3 0.48 mA a cut) times the width or cut count that the layout scripts draw. A path that runs beside another is given the whole branch current, since the extraction holds no wire resistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 18 18 18
+
+   * - Path
+     - Layer
+     - Width or cuts
+     - Current (mA)
+     - Ratio
+   * - LNA nfet out columns
+     - met1
+     - 0.36 um
+     - 0.3586
+     - 0.356
+   * - LNA nfet vss column
+     - met1
+     - 0.36 um
+     - 0.3586
+     - 0.356
+   * - LNA pfet out columns
+     - met1
+     - 0.36 um
+     - 0.3586
+     - 0.356
+   * - LNA pfet vdd column
+     - met1
+     - 0.36 um
+     - 0.3586
+     - 0.356
+   * - LNA out via1 arrays
+     - via1
+     - 4 cuts
+     - 0.3586
+     - 0.309
+   * - LNA out straps
+     - met2
+     - 0.8 um
+     - 0.7171
+     - 0.320
+   * - LNA out bus
+     - met2
+     - 0.8 um
+     - 0.7171
+     - 0.320
+   * - LNA vdd and vss rails
+     - met2
+     - 1 um
+     - 0.7171
+     - 0.256
+   * - LNA vss run
+     - met2
+     - 0.8 um
+     - 0.7171
+     - 0.320
+   * - LNA vss via2
+     - via2
+     - 4 cuts
+     - 0.7171
+     - 0.374
+   * - LNA vdd via2
+     - via2
+     - 4 cuts
+     - 0.7171
+     - 0.374
+   * - LNA vdd run
+     - met3
+     - 0.8 um
+     - 0.7171
+     - 0.132
+   * - LNA vdd via3
+     - via3
+     - 4 cuts
+     - 0.7171
+     - 0.374
+   * - Buffer vss via2
+     - via2
+     - 1 cut
+     - 0.0761
+     - 0.159
+   * - Buffer vdd via2
+     - via2
+     - 1 cut
+     - 0.0761
+     - 0.159
+   * - Buffer vdd run
+     - met3
+     - 0.3 um
+     - 0.0761
+     - 0.037
+   * - Buffer vdd via3
+     - via3
+     - 1 cut
+     - 0.0761
+     - 0.159
+   * - Shifter supply runs
+     - met2
+     - 0.3 um
+     - 0.0001
+     - 0.000
+   * - Shifter supply via2
+     - via2
+     - 1 cut
+     - 0.0001
+     - 0.000
+   * - SW1 ground run
+     - met2
+     - 0.8 um
+     - 0.7933
+     - 0.354
+   * - SW1 ground via2
+     - via2
+     - 4 cuts
+     - 0.7933
+     - 0.413
+   * - vdd rail
+     - met3
+     - 1 um
+     - 0.7933
+     - 0.117
+   * - vddhv rail
+     - met3
+     - 1 um
+     - 0.0000
+     - 0.000
+   * - vss rail and strap
+     - met3
+     - 1 um
+     - 0.7933
+     - 0.117
+   * - vdd and vss top straps
+     - met4
+     - 1.2 um
+     - 0.7933
+     - 0.097
+   * - vdd drop
+     - met3
+     - 0.8 um
+     - 0.7933
+     - 0.146
+   * - vdd drop via3
+     - via3
+     - 4 cuts
+     - 0.7933
+     - 0.413
+   * - vss drop
+     - met3
+     - 0.8 um
+     - 0.7933
+     - 0.146
+   * - vss drop via3
+     - via3
+     - 4 cuts
+     - 0.7933
+     - 0.413
+
+The worst paths are the four-cut via2 of SW1's ground drop and the four-cut via3 drops of both rails, at 0.413 of the limit. The buffer's and the shifters' supply vias are single cuts, since they carry 76 uA and under 1 uA.
 
 .. image:: loirx_rx.png
 
@@ -283,11 +469,11 @@ The sequencer's self-checking testbench runs ten frames against a reference mode
 
 The list below says which runs stand behind this datasheet.
 
-- Made in CI: every row above at every corner of the specification on the extracted core, the six mismatch samples of the recovery row at tt, the core's DRC and LVS, the sequencer's testbench, reset test and flow, and four planted faults, each caught (a 2 x 2 um MIM by the gain row, exchanged level-shifter outputs by the echo row, exchanged SW1 gates in the core's wiring by the core's LVS, and overlapping shunt and series switches by the sequencer's testbench).
-- Made once outside CI: each block's bench at six crossings of the corner ranges (``make crossings``, ``doc/crossings.rst``). Every row holds there but power, which the specification bounds at tt alone. The lowest gain is 18.49 dB, at ff, 85 C with res and cap high, and the highest 22.27 dB.
-- Not made: mismatch beyond the six samples at tt, mismatch at the other corners, extraction with wire resistance, periodic noise (ngspice has none, and the receive state is static), the PMUT's thermal noise in the signed SNR row (it is in the plots above), and antenna checks of the core.
+- Made in CI: every row above at every corner of the specification on the extracted core, the six mismatch samples of the recovery row at tt, the core's DRC and LVS, the core's three margin rows at every corner, the sequencer's testbench, reset test and flow, and four planted faults in five entries, each caught (a 2 x 2 um MIM by the gain row, exchanged level-shifter outputs by the echo row and by the start-up row's safe-state check, exchanged SW1 gates in the core's wiring by the core's LVS, and overlapping shunt and series switches by the sequencer's testbench).
+- Made once outside CI: each block's bench at six crossings of the corner ranges (``make crossings``, ``doc/crossings.rst``). Every row holds there but power, which the specification bounds at tt alone. The lowest gain is 18.49 dB, at ff, 85 C with res and cap high, the highest noise 7.06 uVrms at ss, 85 C with res and cap low, and the largest recovery 3.82 mV at sf, -20 C with res and cap low.
+- Not made: mismatch beyond the six samples at tt, mismatch at the other corners, extraction with wire resistance, periodic noise (ngspice has none, and the receive state is static), the PMUT's thermal noise in the signed SNR row (it is in the plots above), antenna checks of the core, a supply rejection bench, and the follower's output range.
 
 9 Limitations
 =============
 
-The noise row binds, with 0.06 uVrms of margin at ss_hot. An LNA channel of 0.60 um in place of 0.55 um raised it to 8.29 uVrms there (``doc/attempts/crossing_gain_2.rst``). The model's integrated noise reads 0.26 to 0.39 dB below the transistor channel's. Its LNA noise is taken with ``lna_in`` held, which leaves out the off shunt, and the difference has not been traced further. The inner electrode floats down to -0.52 V at fs_cold for the 104 ns between the shunt's release and the series switch closing, which forward-biases SW1's drain junctions by up to 0.52 V at -20 C.
+The noise row keeps 0.89 uVrms of margin at ss_hot, where the self-biased LNA runs at its lowest current, and the stretch row of 5 uVrms is out of reach of this topology (the LNA alone gives about 6.4 uVrms there). The model's integrated noise reads below the transistor channel's, and the model bench gives only SW1 and SW2 tnoimod 0, not the shifters' devices. The recovery figure is about one third offset and two thirds the PMUT's ring at the check, so it scales with the channel's gain and with the PMUT's coupling, which the bench model takes at the upper end of AlN PMUTs. The inner electrode floats down to -0.58 V at fs_cold for the 104 ns between the shunt's release and the series switch closing, which forward-biases SW1's drain junctions by up to 0.58 V at -20 C.

@@ -33,43 +33,43 @@ The channel `loirx_rx` has the ports below.
 
 ## 2 Results
 
-The datasheet is `doc/datasheet.rst`. The figures below come from `signoff run signoff/loirx.toml`, run on 2026-12-22 on the drawn core. Every row simulates the netlist that Magic extracts from `build/layout/loirx_rx.gds` (capacitance only), with the wiring between the leaves. The echo and start-up benches also hold four kit `sky130_fd_sc_hd__buf_2` cells as the sequencer's output drivers, simulated from the kit's SPICE netlist, so signoff labels their rows as on the schematic although the channel in them is the extracted core. The SNR and model rows come from the channel model, whose bench takes its parameters from block runs of the extracted core at each corner. The table gives every row at each of the five corners of the specification.
+The datasheet is `doc/datasheet.rst`. The figures below come from `signoff run signoff/loirx.toml --only spec` (the `make datasheet` run), run on 2026-12-22 on the drawn core. Every row simulates the netlist that Magic extracts from `build/layout/loirx_rx.gds` (capacitance only), with the wiring between the leaves. The echo and start-up benches also hold four kit `sky130_fd_sc_hd__buf_2` cells as the sequencer's output drivers, simulated from the kit's SPICE netlist, so signoff labels their rows as on the schematic although the channel in them is the extracted core. The SNR and model rows come from the channel model, whose bench takes its parameters from block runs of the extracted core at each corner. The table gives every row at each of the five corners of the specification.
 
 | Row | Limit | tt | sf_cold | fs_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Integrated noise, 1.9 to 2.9 MHz, source-referred (uVrms) | at most 8 | 6.50 | 6.00 | 5.75 | 7.94 | 7.69 | `noise`, `.noise` |
-| Gain, source to output, 2.4 MHz (dB) | at least 18 | 20.65 | 21.64 | 20.80 | 20.70 | 18.94 | `ac` |
-| LNA gate during the burst, VDD minus the highest gate (V) | at least -0.2 | 0.92 | 0.92 | 0.77 | 0.82 | 0.97 | `echo` |
-| LNA gate during the burst, lowest (V) | at least -0.2 | 0.87 | 0.70 | 0.85 | 0.80 | 1.00 | `echo` |
-| Recovery, 2.5 us after the burst (mV) | at most 5 | 0.17 | 0.02 | 0.15 | 1.09 | 2.36 | `echo` |
-| Recovery over six mismatch samples (mV) | at most 5 | 0.163 to 0.169 | | | | | `echo` |
-| Power from both rails (mW) | at most 0.9 | 0.82 | | | | | `echo` |
-| Echo gain, whole channel with its sequencer (dB) | at least 18 | 20.62 | | | | | `echo` |
-| Echo gain at every corner (dB) | at least 18 | 20.62 | 21.64 | 20.77 | 20.67 | 18.85 | `echo` |
-| Receive loop phase margin (deg) | at least 60 | 180 | 180 | 180 | 180 | 180 | `loop` |
-| Reset loop phase margin (deg) | at least 45 | 61.4 | 56.2 | 70.1 | 69.1 | 62.4 | `loop` |
-| Start-up settling after both rails (ns) | at most 1000 | 0 | 0 | 1.5 | 1.5 | 0 | `startup` |
+| Integrated noise, 1.9 to 2.9 MHz, source-referred (uVrms) | at most 8 | 5.52 | 5.60 | 5.01 | 7.11 | 6.03 | `noise`, `.noise` |
+| Gain, source to output, 2.4 MHz (dB) | at least 18 | 20.46 | 21.04 | 20.57 | 20.53 | 18.99 | `ac` |
+| LNA gate during the burst, VDD minus the highest gate (V) | at least -0.2 | 1.05 | 0.99 | 0.87 | 0.92 | 1.17 | `echo` |
+| LNA gate during the burst, lowest (V) | at least -0.2 | 0.75 | 0.63 | 0.75 | 0.69 | 0.81 | `echo` |
+| Recovery 2.5 us after the burst, worst phase of the ring (mV) | at most 5 | 3.33 | 3.58 | 3.37 | 3.57 | 3.00 | `echo` |
+| Recovery over six mismatch samples (mV) | at most 5 | 3.327 to 3.330 | | | | | `echo` |
+| Power from both rails (mW) | at most 0.9 | 0.81 | | | | | `echo` |
+| Echo gain, whole channel with its sequencer (dB) | at least 18 | 20.46 | | | | | `echo` |
+| Echo gain at every corner (dB) | at least 18 | 20.46 | 21.06 | 20.55 | 20.52 | 18.95 | `echo` |
+| Receive loop phase margin (deg) | at least 60 | 180 | 133.1 | 142.8 | 142.5 | 180 | `loop` |
+| Reset loop phase margin, worse of the two reset states (deg) | at least 45 | 58.6 | 55.7 | 74.4 | 65.2 | 55.1 | `loop` |
+| Start-up settling after both rails, safe state checked (ns) | at most 1000 | 0 | 0 | 0 | 0 | 0 | `startup` |
 | Receive loop gain against A Cf / (C_INNER + Cp + Cf) (dB, own row) | within 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | `loop` |
-| Pulse-echo SNR at 67 Pa, channel noise (dB) | at least 22 | 27.75 | 28.43 | 28.76 | 26.05 | 26.38 | `model`, model |
-| Model gain against the transistors (dB) | at most 1 | 0.0000 | 0.0000 | 0.0000 | 0.0002 | 0.0000 | `model`, model |
+| Pulse-echo SNR at 67 Pa, channel noise (dB) | at least 22 | 28.97 | 28.83 | 29.80 | 26.76 | 28.23 | `model`, model |
+| Model gain against the transistors (dB) | at most 1 | 0.0000 | 0.0000 | 0.0000 | 0.0005 | 0.0000 | `model`, model |
 
-The sequencer's rows run once: its testbench makes 14,732 checks with no failure (`seq_tb`), no output is unknown after reset (`seq_reset`), and the stock OpenROAD flow on sky130hd routes it with no violation and 39.4 ns of setup and 0.295 ns of hold slack at the slow and fast corners with a 5% derate (`seq_flow`). The whole run ends in SIGNOFF PASS, with its four planted faults caught.
+The sequencer's rows run once: its testbench makes 14,732 checks with no failure (`seq_tb`), no output is unknown after reset (`seq_reset`), and the stock OpenROAD flow on sky130hd routes it with no violation and 39.4 ns of setup and 0.295 ns of hold slack at the slow and fast corners with a 5% derate (`seq_flow`). A whole `signoff run signoff/loirx.toml` ends in SIGNOFF PASS with its four planted faults caught, the exchanged shifter outputs at both the echo and the start-up rows.
 
-The core alone is signed off by `signoff run signoff/loirx_rx.toml`, which ended in SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of the core with its five leaves, and the noise row on the extracted core at tt, ss_hot and ff_hot (6.50, 7.94 and 7.69 uVrms).
+The core alone is signed off by `signoff run signoff/loirx_rx.toml`, which ended in SIGNOFF PASS on the same day: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of the core with its five leaves, and three rows of the core's own with margin, at every corner on the extracted core. The noise is at most 7.4 uVrms (7.11 at ss_hot), the recovery at the worst phase of the ring at most 4.5 mV (3.58 at sf_cold), and the worst wire or via current at most half the kit's DC limit (0.413 at ff_hot, from the `em` bench).
 
-The receive loop gain at 2.4 MHz has no unity crossing at any corner, so the loop bench reports a margin of 180 degrees with its gain margin beside it. The start-up figure is 0 ns because every node is inside its band by the time the second rail finishes its 1 us ramp, in both orders. The stretch noise row (5 uVrms) is missed at every corner.
+The receive loop gain at 2.4 MHz has no unity crossing at tt and ff_hot, where the loop bench reports a margin of 180 degrees. At the three other corners it crosses with 133 degrees or more. The reset loop is probed with SW2 closed in both states that the frame gives it, the burst state and the state before SW2 opens, and the row takes the worse. The start-up figure is 0 ns because every node is inside its band by the time the second rail finishes its 1 us ramp, in both orders, and the bench also fails unless the channel ends in its safe state. The stretch noise row (5 uVrms) is missed at every corner.
 
-The noise row binds, with 0.06 uVrms of margin at ss_hot, while the gain and echo rows keep 0.94 and 0.85 dB at ff_hot. The drawn LNA adds 1.69 fF from its input to its output beside the MIM, most of it gate poly against the generated drain contacts, and the PMOS follower in its own n-well loses only 0.34 to 0.37 dB, where the first native follower lost 1.05 to 1.22 dB. Each block's bench was also run once outside CI at six crossings of the corner ranges (`make crossings`, table in `doc/crossings.rst`), where every row holds but power, which the specification bounds at tt alone. The lowest gain there is 18.49 dB, at ff, 85 C with res and cap high.
+The recovery figure is the offset from the reference mean plus the 2.4 MHz amplitude of the ring, both fitted over one ring period centred on the check, because the bench PMUT rings at the burst frequency and a single point would land near a zero crossing. About 1 mV of it is offset and the rest the PMUT's ring. The noise row keeps 0.89 uVrms of margin at ss_hot, where the LNA gives 81% of the noise power, SW1's series switch 15% and the level shifters' drivers 1.0%. The gain and echo rows keep 0.99 and 0.95 dB at ff_hot. Each block's bench was also run once outside CI at six crossings of the corner ranges (`make crossings`, table in `doc/crossings.rst`), where every row holds but power, which the specification bounds at tt alone. The lowest gain there is 18.49 dB, at ff, 85 C with res and cap high, and the highest noise 7.06 uVrms at ss, 85 C with res and cap low.
 
 The pulse-echo frame at tt is shown below. It is generated by `make datasheet` (`loirx/plots.py`, which needs matplotlib) from the trace file of the echo run at tt on the extracted core. The series switch closes at 3.07 us, SW2 opens at 4.64 us, and the echo arrives 5.84 us after the burst starts (grey line).
 
 ![Pulse-echo frame at tt](doc/echo_tt.png)
 
-The drawn core, 67 x 57 um under the 80 um PMUT, is shown below (`make datasheet`, `loirx/layout_png.py`, from the GDS that `make layout` builds). The level-shifter twins sit at the bottom left on the three supply rails, SW1 above them, the LNA in the middle with SW2 over its input side, and the follower with its bias resistor on the right.
+The drawn core, 68 x 59 um under the 80 um PMUT, is shown below (`make datasheet`, `loirx/layout_png.py`, from the GDS that `make layout` builds). The level-shifter twins, each with its 5 V output driver at the top, sit at the bottom left on the three supply rails, SW1 with its long shunt above them, the LNA in the middle with SW2 over its input side, and the follower with its bias resistor on the right.
 
 ![Drawn core](doc/loirx_rx.png)
 
-The pending list `signoff/pending` is empty, since every row is met and every part is built. Design review findings and the runs that cover them are in `doc/design_review.rst`, and design failures met on the way are in `doc/failures.rst`.
+The pending list `signoff/pending` holds no row, since every row is met and every part of the specification is built. Design review findings and the runs that cover them are in `doc/design_review.rst`, and design failures met on the way are in `doc/failures.rst`.
 
 ## 3 Running
 
