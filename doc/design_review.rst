@@ -82,32 +82,32 @@ The second round followed the first circuits and a second reading of the plan.
      - Only leaves were to be signed off, so the wiring between them was never checked or extracted, and a swap of ``ser_g`` and ``shu_g`` in the core would pass every leaf.
      - high
      - The drawn core ``loirx_rx`` is the listed block with its own analog configuration, and the estimated wire loads have left the channel netlist.
-     - ``signoff/loirx_rx.toml``: zero DRC errors, LVS match, noise 6.50 to 7.94 uVrms on the extracted core. The planted fault ``core_gates_exchanged`` is caught by the core's LVS.
+     - ``signoff/loirx_rx.toml``: zero DRC errors, LVS match, noise 5.01 to 7.11 uVrms on the extracted core. The planted fault ``core_gates_exchanged`` is caught by the core's LVS.
    * - R12
      - The PMUT model's membrane was never driven by the burst, so ``vs`` was silent after it, and SW2 opening early would store the ring.
      - high
      - The membrane is driven by both electrodes by reciprocity, and SW2 opens 38 cycles after the burst end.
-     - Echo bench: ``ring_v`` of 1.36 V at the burst end, recovery row at every corner
+     - Echo bench: ``ring_v`` of 1.36 V at the burst end, recovery row at every corner (worst phase of the ring since the third round, R33)
    * - R13
      - Releasing the shunt 2 cycles after the burst lets the floating inner electrode follow the ring below ground.
      - medium
      - The shunt lets go 6 cycles after the burst end.
-     - Echo bench ``inner_float_min_v``, -0.36 to -0.52 V over the corners on the schematic (section 2)
+     - Echo bench ``inner_float_min_v``, -0.38 to -0.58 V over the corners on the extracted core with the 6/4 um shunt (section 2)
    * - R14
      - Closing the series switch steps the inner electrode by the trip point and rings the membrane again, which must die before the check.
      - high
      - The series switch closes 8 cycles after the burst end, 2.08 us before the check.
-     - Recovery row, 0.02 to 2.36 mV over the corners on the extracted core
+     - Recovery row, 3.00 to 3.58 mV at the worst phase of the ring over the corners on the extracted core
    * - R15
      - The recovery budget counted SW2 alone, while every junction on the input leaks into the floating node.
      - medium
-     - The off shunt was lengthened to L = 1 um (see the design failures). SW2 is sized for low leakage.
-     - Recovery 2.36 mV at ff_hot, the worst corner, on the extracted core
+     - The off shunt was lengthened to L = 1 um, and in the third round to 6/4 um, whose subthreshold current had been most of the leak (see the design failures). SW2 is sized for low leakage.
+     - Recovery offset 1.06 mV at ff_hot on the extracted core, against 3.18 mV with the 6/1 um shunt
    * - R16
      - With a 2 x 2 um MIM no inverter length meets both the gain row at ff_hot and the noise row at ss_hot.
      - high
      - L = 0.55 um, a 1 x 1 um MIM beside the inverter's own Cgd, and a follower of -1.3 dB or better.
-     - ``ac`` at ff_hot 18.94 dB and ``noise`` at ss_hot 7.94 uVrms on the extracted core, with the PMOS follower of -0.34 to -0.37 dB that the plan names as a lever (18.85 dB and 7.68 uVrms on the schematic with the first native follower), ``loop`` with no unity crossing
+     - ``ac`` at ff_hot 18.99 dB and ``noise`` at ss_hot 7.11 uVrms on the extracted core with the third round's LNA (24.4/0.5 and 16/0.5 um), with the PMOS follower of -0.34 to -0.37 dB that the plan names as a lever, ``loop`` with a receive margin of 133 degrees or more where the loop gain reaches one
    * - R17
      - The input capacitance besides the LNA's gates was under-counted, and the gain at ff_hot fell to 18.1 dB.
      - high
@@ -117,12 +117,12 @@ The second round followed the first circuits and a second reading of the plan.
      - The gain spans more than the window between the 18 dB floor and the ring's ceiling across the crossings.
      - high
      - The 1 x 1 um MIM, with the floor taken at ff with cap high and the ceiling at sf with cap low.
-     - Corners: 18.94 to 21.64 dB on the extracted core. ``make crossings`` ran every block's bench at six crossings (``doc/crossings.rst``): ff with res and cap high gives 18.49 dB, the lowest, and sf_cold with res and cap low 22.27 dB, the highest, with 0.02 mV of recovery. With the first native follower two crossings fell to 17.76 and 17.77 dB, and the four attempts that closed them are kept in ``doc/attempts/``.
+     - Corners: 18.99 to 21.04 dB on the extracted core. ``make crossings`` ran every block's bench at six crossings (``doc/crossings.rst``): ff with res and cap high gives 18.49 dB (echo) and 18.53 dB (ac), the lowest, and sf_cold with res and cap low 21.64 dB, the highest, with 3.82 mV of recovery at the worst phase. With the first native follower two crossings fell to 17.76 and 17.77 dB, and the four attempts that closed them are kept in ``doc/attempts/``.
    * - R19
      - A 1 GH hold from ``lna_out`` to ``lna_in`` is a second feedback path with a 31 Hz resonance that any loop probe reads.
      - medium
      - The hold runs from ``lna_in`` to a DC source at its operating point. The loop bench cuts the loop at ``lna_out`` in two copies of the channel, one with ``lna_in`` driven and one with ``lna_out`` driven, so the return path counts Cgd.
-     - ``loop``: two more channels give Cf and C_INNER + Cp + Cf from the currents of DC-held nodes, and the own row ``loop_formula`` holds t0 to the formula within 1 dB. It agrees to 1e-5 dB at every corner, t0 running from -8.2 dB (ff_hot) to -2.1 dB (sf_cold) on the extracted core.
+     - ``loop``: two more channels give Cf and C_INNER + Cp + Cf from the currents of DC-held nodes, and the own row ``loop_formula`` holds t0 to the formula within 1 dB. It agrees to 1e-5 dB at every corner on the extracted core. The third round found that this row cannot fail (R36).
 
 The two cases from a second reading of the plan are resolved as follows.
 
@@ -244,14 +244,14 @@ Three design budgets are missed while every row of the specification is met at i
      - Figure
      - Effect
    * - Coupling between ``lna_in`` and ``lna_out`` wiring, 0.5 fF
-     - 1.69 fF in the drawn LNA and 0.12 fF in SW2, from their extractions
-     - About 0.6 dB of gain at every corner. The PMOS follower gives it back, and the gain row keeps 0.94 dB at ff_hot and 0.49 dB at the lowest crossing.
+     - 1.96 fF between the two nets in the extracted core, with the third round's LNA and its wider metal1 columns
+     - About 0.6 dB of gain at every corner. The PMOS follower gives it back, and the gain row keeps 0.99 dB at ff_hot and 0.49 dB at the lowest crossing.
    * - SW2 pedestal at ``lna_out``, 30 mV at every corner
      - 39 mV at sf_cold, 27 mV at tt, read from the echo run as the output step when SW2 opens divided by the follower's gain
-     - The LNA's receive bias moves by 39 mV, far inside its range for a 5 mV echo. SW2's off conductance is below the solver's floor, so the pedestal adds no drift. The recovery row at sf_cold is 0.44 mV.
+     - The LNA's receive bias moves by 39 mV, far inside its range for a 5 mV echo. SW2's off conductance is below the solver's floor, so the pedestal adds no drift. The recovery offset at sf_cold is 1.04 mV, the same as at the other corners.
    * - Inner electrode above about -0.4 V while it floats
-     - -0.52 V at fs_cold, -0.45 V at tt and -0.44 V at sf_cold, -0.41 V at ss_hot, -0.36 V at ff_hot (echo ``inner_float_min_v``)
-     - SW1's drain junctions see up to 0.52 V of forward bias, at -20 C where their current is smallest, for the 104 ns between the shunt's release and the series switch closing.
+     - -0.58 V at fs_cold, -0.48 V at tt, -0.47 V at sf_cold, -0.43 V at ss_hot, -0.38 V at ff_hot (echo ``inner_float_min_v``, with the 6/4 um shunt)
+     - SW1's drain junctions see up to 0.58 V of forward bias, at -20 C where their current is smallest, for the 104 ns between the shunt's release and the series switch closing.
 
 3 Commands
 ==========
