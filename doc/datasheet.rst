@@ -139,37 +139,37 @@ The table below gives each row of the specification at its worst corner. All fig
      - 0.87 V
      - fs_cold
      - 1.07 V
-     - extracted core, transient
+     - transient, schematic by signoff's label (kit output cells), core extracted
    * - LNA gate during the burst, lowest gate voltage
      - at least -0.2 V
      - 0.63 V
      - sf_cold
      - 0.83 V
-     - extracted core, transient
+     - transient, schematic by signoff's label (kit output cells), core extracted
    * - Output 2.5 us after the burst against its mean before the echo, worst phase of the ring
      - at most 5 mV
      - 3.58 mV
      - sf_cold
      - 1.42 mV
-     - extracted core, transient
+     - transient, schematic by signoff's label (kit output cells), core extracted
    * - The same over six mismatch samples
      - at most 5 mV
      - 3.330 mV
      - tt
      - 1.67 mV
-     - extracted core, transient
+     - transient, schematic by signoff's label (kit output cells), core extracted
    * - Power from both rails
      - at most 0.9 mW
      - 0.808 mW
      - tt
      - 0.092 mW
-     - extracted core, transient
+     - transient, schematic by signoff's label (kit output cells), core extracted
    * - Echo gain, whole channel with its sequencer
      - at least 18 dB
      - 18.95 dB
      - ff_hot
      - 0.95 dB
-     - extracted core, transient
+     - transient, schematic by signoff's label (kit output cells), core extracted
    * - Receive loop phase margin
      - at least 60 deg
      - 133.1 deg
@@ -187,7 +187,7 @@ The table below gives each row of the specification at its worst corner. All fig
      - 0 ns
      - every corner
      - 1000 ns
-     - extracted core, transient
+     - transient, schematic by signoff's label (kit output cells), core extracted
    * - Pulse-echo SNR at 67 Pa peak to peak, channel noise only
      - at least 22 dB
      - 26.76 dB

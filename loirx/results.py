@@ -10,37 +10,16 @@ import tomllib
 
 from loirx.measure import MeasureError
 
-# Where each row's figure comes from
-SOURCES = {
-    "noise":             "extracted core",
-    "noise_stretch":     "extracted core",
-    "gain":              "extracted core",
-    "stability_receive": "extracted core",
-    "stability_reset":   "extracted core",
-    "loop_formula":      "extracted core",
-    "gate_high":         "extracted core, kit output cells",
-    "gate_low":          "extracted core, kit output cells",
-    "recovery":          "extracted core, kit output cells",
-    "recovery_mismatch": "extracted core, kit output cells",
-    "power":             "extracted core, kit output cells",
-    "echo_typical":      "extracted core, kit output cells",
-    "echo":              "extracted core, kit output cells",
-    "startup":           "extracted core, kit output cells",
-    "snr":               "model",
-    "snr_stretch":       "model",
-    "model_gain":        "model against extracted core",
-    "seq_bench":         "RTL in Icarus",
-    "seq_checks":        "RTL in Icarus",
-    "seq_reset":         "RTL in Icarus",
-    "seq_route":         "routed sequencer",
-    "seq_setup":         "routed sequencer",
-    "seq_hold":          "routed sequencer",
+# Netlist labels that signoff writes in values.csv
+NETLISTS = {
+    "configured": "configured",
+    "schematic":  "schematic",
 }
 
 
-def read_rows(paths):
-    """Specification rows by name, from the limits and the configuration."""
-    rows = {}
+def read_configuration(paths):
+    """Rows, benches and cells by name, from the limits and the configurations."""
+    rows, benches, cells = {}, {}, {}
     for path in paths:
         try:
             with open(path, "rb") as handle:
@@ -49,7 +28,43 @@ def read_rows(paths):
             raise MeasureError(f"cannot read {path}: {error}") from error
         for row in data.get("spec", []):
             rows[row["name"]] = row
-    return rows
+        for bench in data.get("bench", []):
+            benches[bench["name"]] = bench
+        for cell in data.get("cell", []):
+            cells[cell["name"]] = cell
+    return rows, benches, cells
+
+
+def read_rows(paths):
+    """Specification rows by name, from the limits and the configuration."""
+    return read_configuration(paths)[0]
+
+
+def source(row, netlist, benches, cells):
+    """Where a row's figure comes from, by signoff's netlist label and its bench.
+
+    A configured netlist is a drawn cell's extraction where the configuration
+    gives the cell a layout. signoff calls a run schematic where any part of
+    it was not extracted, such as the kit's output cells of the echo bench.
+    """
+    bench_name = row["figure"].split(".")[0]
+    if bench_name not in benches:
+        raise MeasureError(f"row {row['name']} reads bench {bench_name}, which no "
+                           f"configuration lists")
+    bench = benches[bench_name]
+    if netlist not in NETLISTS:
+        raise MeasureError(f"row {row['name']}: unknown netlist label '{netlist}'")
+    if "no_corners" in bench:
+        return f"{bench_name}, no corner ({bench['no_corners']})"
+    drawn = sorted(name for name, cell in cells.items() if "layout" in cell)
+    if netlist == "configured":
+        netlist_text = ("extracted " + ", ".join(drawn)) if drawn else "schematic"
+    else:
+        netlist_text = "schematic by signoff's label" + (
+            f", with {', '.join(drawn)} extracted" if drawn else "")
+    if bench_name == "model":
+        return f"model, {netlist_text}"
+    return f"{bench_name}, {netlist_text}"
 
 
 def margin(value, row):
@@ -79,15 +94,15 @@ def read_values(path, rows):
             records = list(csv.DictReader(handle))
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    if not records or not {"row", "where", "value", "unit"} <= set(records[0]):
-        raise MeasureError(f"{path}: no row, where, value and unit columns")
+    if not records or not {"row", "where", "value", "unit", "netlist"} <= set(records[0]):
+        raise MeasureError(f"{path}: no row, where, value, unit and netlist columns")
     table = []
     for record in records:
         name = record["row"]
         if name not in rows:
             raise MeasureError(f"{path}: row {name} is in no configuration")
         if record["value"] == "":
-            table.append((name, record["where"], None, record["unit"]))
+            table.append((name, record["where"], None, record["unit"], record["netlist"]))
             continue
         try:
             value = float(record["value"])
@@ -96,11 +111,11 @@ def read_values(path, rows):
                                f"'{record['value']}'") from error
         if not math.isfinite(value):
             raise MeasureError(f"{path}: {name} at {record['where']} is {value}")
-        table.append((name, record["where"], value, record["unit"]))
+        table.append((name, record["where"], value, record["unit"], record["netlist"]))
     return table
 
 
-def write_table(values, rows, run, output):
+def write_table(values, rows, run, output, benches, cells):
     lines = [
         ".. Generated by `python3 -m loirx.results` (loirx/results.py) from",
         f"   the values that {run} wrote.",
@@ -116,14 +131,14 @@ def write_table(values, rows, run, output):
         "     - Margin",
         "     - Source",
     ]
-    for name, where, value, unit in values:
+    for name, where, value, unit, netlist in values:
         row = rows[name]
         stretch = " (stretch)" if row.get("stretch") else ""
         figure = "not measured" if value is None else f"{value:.4g} {unit}".strip()
         slack = "" if value is None else f"{margin(value, row):.3g}"
         lines += [f"   * - {name}{stretch}", f"     - {where}", f"     - {figure}",
                   f"     - {limit_text(row)}", f"     - {slack}",
-                  f"     - {SOURCES.get(name, 'not given')}"]
+                  f"     - {source(row, netlist, benches, cells)}"]
     with open(output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -137,8 +152,9 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run, as the table names it")
     args = parser.parse_args(argv)
     try:
-        rows = read_rows(args.config)
-        write_table(read_values(args.values, rows), rows, args.run, args.output)
+        rows, benches, cells = read_configuration(args.config)
+        write_table(read_values(args.values, rows), rows, args.run, args.output,
+                    benches, cells)
     except MeasureError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
