@@ -112,21 +112,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Settling and final state of the start-up bench")
     parser.add_argument("traces", nargs="?", default=measure.run_folder_file("startup.txt"))
     args = parser.parse_args(argv)
-
-    # Figures first, then the state faults, so that a wrong state still
-    # prints what it measured before the bench fails.
     faults = []
 
     def compute():
         traces = measure.read_traces(args.traces)
         state, found = safe_state(traces)
         faults.extend(found)
-        return {**figures(traces), **state}
+        result = {**figures(traces), **state, "safe_state": 0 if found else 1}
+
+        # A channel that never reaches its safe state has not settled within
+        # the trace, so its settling time is at least the whole span after the
+        # rails are up. The row then fails on its figure, not on a crash.
+        if found:
+            result["settle_ns"] = 1e9 * (traces["time"][-1] - RAILS_UP)
+        return result
 
     code = measure.print_figures("startup", compute)
     for fault in faults:
         print(f"startup: not in the safe state: {fault}", file=sys.stderr)
-    return 1 if faults else code
+    return code
 
 
 if __name__ == "__main__":

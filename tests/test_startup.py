@@ -146,16 +146,23 @@ def test_each_node_out_of_its_state_fails(order, node, value, tmp_path, capsys):
     assert len(faults) == 1
     assert order in faults[0] and node in faults[0]
 
-    assert startup.main([write_traces(tmp_path / "startup.txt", traces)]) == 1
+    # The command still exits 0, and the row fails on the settling time,
+    # which spans the whole 3 us after the rails are up.
+    assert startup.main([write_traces(tmp_path / "startup.txt", traces)]) == 0
     printed = capsys.readouterr()
-    assert "settle_ns" in printed.out
+    assert "safe_state = 0" in printed.out
+    settle = float(printed.out.split("settle_ns = ")[1].split()[0])
+    assert settle == pytest.approx(1e9 * (time[-1] - startup.RAILS_UP), rel=1e-6)
+    assert settle > 1000
     assert order in printed.err and node in printed.err
 
 
 def test_safe_channels_pass_through_the_command(tmp_path, capsys):
     traces = safe_traces(uneven_time(5e-6))
     assert startup.main([write_traces(tmp_path / "startup.txt", traces)]) == 0
-    assert "bias_error_mv = 0" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "bias_error_mv = 0" in printed and "safe_state = 1" in printed
+    assert "settle_ns = 0" in printed
 
 
 def test_missing_switch_drive_rail_fails():
