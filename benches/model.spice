@@ -138,6 +138,14 @@ setplot previous
 let source_nv = 1e9 * inoise_spectrum
 wrdata model_source_noise.txt source_nv
 
+* Output noise for the SNR
+* The same channel over the block runs' grid, since the band-pass passes
+* some noise from outside 1.9 to 2.9 MHz.
+noise v(out_t) vs_t lin 401 1meg 5meg
+setplot previous
+let channel_nv = 1e9 * onoise_spectrum
+wrdata model_channel_noise.txt channel_nv
+
 * Recovery
 tran 1n 3u
 wrdata model_tran.txt v(out_r)

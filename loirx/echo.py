@@ -39,6 +39,7 @@ def figures(traces, tx_level):
     worst, offset, ring = measure.recovery_mv(
         time, traces["v(out)"], BURST_FREQUENCY, check, *reference)
     point = measure.recovery_point_mv(time, traces["v(out)"], check, *reference)
+    level = measure.mean_over(time, traces["v(out)"], *reference)
     return {
         "gain_db":            gain,
         "delay_ns":           delay * 1e9,
@@ -46,6 +47,7 @@ def figures(traces, tx_level):
         "recovery_offset_mv": offset,
         "recovery_ring_mv":   ring,
         "recovery_point_mv":  point,
+        "out_dc_v":           level,
     }
 
 

@@ -25,7 +25,8 @@ capacitance and v_buf the follower's noise at out.
 The echo is four cycles of 2.4 MHz pressure, turned into vs by the PMUT's
 resonance, passed through H(f) and a sixth-order Butterworth band-pass from
 1.9 to 2.9 MHz. The SNR is its peak-to-peak over 2 sqrt(2) against the
-output noise through the same filter.
+transistor channel's .noise spectrum at out through the same filter. The
+model's own noise gives a second SNR beside it as a check.
 """
 
 import argparse
@@ -56,8 +57,9 @@ SAMPLE_RATE = 200e6
 RECORD      = 20e-6
 
 PARAMETERS = ("frequency", "a_re", "a_im", "gf_re", "gf_im", "cf", "c_sum",
-              "c_inner", "r_sw1", "lna_noise", "buf_noise", "temperature",
-              "recovery")
+              "c_inner", "r_sw1", "lna_noise", "buf_noise", "out_noise",
+              "temperature", "recovery")
+CORNERS    = ("tt", "sf_cold", "fs_cold", "ss_hot", "ff_hot")
 
 
 # ------------------------------------------------------------------------------
@@ -77,12 +79,14 @@ class Channel:
         self.gf = self.vector(values, "gf_re") + 1j * self.vector(values, "gf_im")
         self.lna_noise = self.vector(values, "lna_noise")
         self.buf_noise = self.vector(values, "buf_noise")
+        self.out_noise = self.vector(values, "out_noise")
         if np.any(np.diff(self.frequency) <= 0):
             raise MeasureError("frequency does not increase")
         if self.frequency[0] > BAND[0] or self.frequency[-1] < BAND[1]:
             raise MeasureError("the frequency grid does not cover the band")
-        if np.any(self.lna_noise < 0) or np.any(self.buf_noise < 0):
-            raise MeasureError("a noise density is negative")
+        for name in ("lna_noise", "buf_noise", "out_noise"):
+            if np.any(getattr(self, name) < 0):
+                raise MeasureError(f"{name} holds a negative density")
 
         self.cf = self.scalar(values, "cf", 1e-16, 1e-12)
         self.c_sum = self.scalar(values, "c_sum", C_INNER, 1e-11)
@@ -116,12 +120,22 @@ class Channel:
         return value
 
     def with_extra_capacitance(self, extra):
-        """The same channel with more parasitic capacitance at the input."""
+        """The same channel with more parasitic capacitance at the input.
+
+        The .noise spectrum at out is scaled at each frequency by the model's
+        own change of output noise, since no transistor run has the extra
+        capacitance.
+        """
         if extra < 0:
             raise MeasureError(f"negative extra capacitance {extra:g} F")
         changed = object.__new__(Channel)
         changed.__dict__.update(self.__dict__)
         changed.c_sum = self.c_sum + extra
+        base = model_output_density(self)
+        if not np.all(base > 0):
+            raise MeasureError("the model's output noise is zero, so the .noise "
+                               "spectrum cannot be scaled")
+        changed.out_noise = self.out_noise * model_output_density(changed) / base
         return changed
 
 
@@ -132,10 +146,43 @@ def read_parameters(path):
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
     except json.JSONDecodeError as error:
-        raise MeasureError(f"{path}: not JSON ({error})") from error
+        raise MeasureError(f"{path}, line {error.lineno}: not JSON ({error.msg})") from error
+    except UnicodeDecodeError as error:
+        raise MeasureError(f"{path}: not text ({error.reason})") from error
     if not isinstance(values, dict):
         raise MeasureError(f"{path}: not a table of parameters")
     return values
+
+
+def load_channel(path):
+    """A Channel from one parameter file, its errors naming the file."""
+    values = read_parameters(path)
+    try:
+        return Channel(values)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from error
+
+
+def corner_channels(paths):
+    """Channels by corner, from files in folders named after the corners.
+
+    The set must be exactly the specification's five corners, each once.
+    """
+    found = {}
+    for path in paths:
+        corner = os.path.basename(os.path.dirname(os.path.abspath(path)))
+        if corner not in CORNERS:
+            raise MeasureError(f"{path}: its folder '{corner}' is not a corner "
+                               f"({', '.join(CORNERS)})")
+        if corner in found:
+            raise MeasureError(f"{path}: corner {corner} given twice, "
+                               f"also by {found[corner]}")
+        found[corner] = path
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise MeasureError(f"no parameter file for {', '.join(missing)} among "
+                           f"{', '.join(paths) or 'the files given'}")
+    return {corner: load_channel(found[corner]) for corner in CORNERS}
 
 
 # ------------------------------------------------------------------------------
@@ -177,8 +224,8 @@ def gain_db(channel, frequency=F0):
     return 20 * math.log10(magnitude)
 
 
-def source_noise_density(channel, pmut_thermal=False):
-    """Noise referred to the PMUT source, V/rtHz, on the channel's grid."""
+def source_noise_density(channel):
+    """The model's channel noise referred to the PMUT source, V/rtHz."""
     noise_gain = channel.c_sum / C_INNER
     sw1_gain = (C_INNER + channel.c_inner) / C_INNER
     thermal = 4 * BOLTZMANN * channel.temperature
@@ -186,8 +233,6 @@ def source_noise_density(channel, pmut_thermal=False):
     power = ((channel.lna_noise * noise_gain) ** 2
              + thermal * channel.r_sw1 * sw1_gain ** 2
              + (channel.buf_noise / response) ** 2)
-    if pmut_thermal:
-        power = power + pmut_noise_density(channel.frequency, channel.temperature) ** 2
     return np.sqrt(power)
 
 
@@ -251,17 +296,36 @@ def echo_waveform(channel, pressure_pp=ECHO_PP):
     return np.fft.irfft(spectrum, count)
 
 
-def output_noise(channel, pmut_thermal=False):
+def model_output_density(channel):
+    """The model's own channel noise at out, V/rtHz."""
+    return source_noise_density(channel) * np.abs(channel_response(channel))
+
+
+def output_density(channel, pmut_thermal=False, model_noise=False):
+    """Noise density at out before the band-pass, V/rtHz.
+
+    The channel's share is the transistors' .noise spectrum, or the model's
+    own with model_noise. The PMUT's thermal noise goes through H(f).
+    """
+    density = model_output_density(channel) if model_noise else channel.out_noise
+    if not pmut_thermal:
+        return density
+    pmut = (pmut_noise_density(channel.frequency, channel.temperature)
+            * np.abs(channel_response(channel)))
+    return np.sqrt(density ** 2 + pmut ** 2)
+
+
+def output_noise(channel, pmut_thermal=False, model_noise=False):
     """Noise at out through the band-pass, V RMS, over the channel's grid."""
-    density = (source_noise_density(channel, pmut_thermal)
-               * np.abs(channel_response(channel))
+    density = (output_density(channel, pmut_thermal, model_noise)
                * np.abs(butterworth_bandpass(channel.frequency)))
     return integrated_noise(channel.frequency, density,
                             channel.frequency[0], channel.frequency[-1])
 
 
-def echo_snr_db(channel, pressure_pp=ECHO_PP, pmut_thermal=False):
-    return snr_db(echo_waveform(channel, pressure_pp), output_noise(channel, pmut_thermal))
+def echo_snr_db(channel, pressure_pp=ECHO_PP, pmut_thermal=False, model_noise=False):
+    return snr_db(echo_waveform(channel, pressure_pp),
+                  output_noise(channel, pmut_thermal, model_noise))
 
 
 def worst_corner(results):
@@ -298,8 +362,9 @@ def write_table(path, corner, channel, pressure_rows, capacitance_rows):
         f"   {corner}, written by `signoff run signoff/loirx.toml`.",
         "",
         f"The table below gives the model's pulse-echo SNR at {corner}, the corner of",
-        "lowest SNR among those read, against the echo's peak-to-peak pressure, with",
-        "the channel's noise alone and with the PMUT's own thermal noise added.",
+        "lowest SNR among the five, against the echo's peak-to-peak pressure. The",
+        "noise is the extracted channel's .noise spectrum at out through the",
+        "band-pass, alone and with the PMUT's own thermal noise added.",
         "",
         ".. list-table:: SNR against echo pressure",
         "   :header-rows: 1",
@@ -312,7 +377,8 @@ def write_table(path, corner, channel, pressure_rows, capacitance_rows):
         lines += [f"   * - {pressure:g}", f"     - {channel_only:.1f}", f"     - {with_pmut:.1f}"]
     lines += [
         "",
-        "The next table adds parasitic capacitance at the LNA input, at 67 Pa.",
+        "The next table adds parasitic capacitance at the LNA input, at 67 Pa. The",
+        ".noise spectrum is scaled by the model's own change of output noise.",
         "",
         ".. list-table:: SNR against added input capacitance",
         "   :header-rows: 1",
@@ -359,16 +425,14 @@ def write_plot(path, corner, pressure_rows, capacitance_rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="SNR of the channel model")
     parser.add_argument("parameters", nargs="+",
-                        help="model_parameters.json of the model bench, one for each corner")
+                        help="model_parameters.json of the model bench, one for each "
+                             "corner, in a folder named after it")
     parser.add_argument("--table", required=True, help="reStructuredText table to write")
     parser.add_argument("--plot", help="PNG to write (needs matplotlib)")
     arguments = parser.parse_args(argv)
 
     try:
-        channels = {}
-        for path in arguments.parameters:
-            corner = os.path.basename(os.path.dirname(os.path.abspath(path)))
-            channels[corner] = Channel(read_parameters(path))
+        channels = corner_channels(arguments.parameters)
         corner, _ = worst_corner((name, echo_snr_db(channel))
                                  for name, channel in channels.items())
         pressure_rows, capacitance_rows = sweeps(channels[corner])

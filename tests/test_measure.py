@@ -219,3 +219,35 @@ def test_echo_figures_on_a_synthetic_frame(tmp_path):
     assert result["recovery_offset_mv"] < 0.1
     assert result["recovery_mv"] == pytest.approx(ring, rel=0.05)
     assert result["recovery_point_mv"] < 0.05
+
+
+# Output level before the echo
+
+def level_frame(path, names=("v(tx)", "v(vs)", "v(out)")):
+    """A frame whose output sits at 1.25 V over the 0.3 us before the echo."""
+    time = uneven_time(11e-6, seed=2)
+    start = 1e-6
+    tx = 1.8 * ((time > start) & (time < start + 1.6667e-6)
+                & (np.sin(2 * math.pi * F * (time - start)) > 0))
+    echo_at = start + 5.84e-6
+    burst = (time > echo_at) & (time < echo_at + 4 / F)
+    vs = 2e-4 * np.sin(2 * math.pi * F * (time - echo_at)) * burst
+    out = 1.25 - 10 * np.interp(time - 25e-9, time, vs)
+
+    # 40 mV higher until 0.1 us before the reference window
+    out = out + 0.04 * (time < echo_at - 0.4e-6)
+    columns = {"v(tx)": tx, "v(vs)": vs, "v(out)": out}
+    np.savetxt(path, np.column_stack([time] + [columns[name] for name in names]),
+               header="time " + " ".join(names), comments="")
+    return path
+
+
+def test_echo_output_level_is_the_mean_before_the_echo(tmp_path):
+    result = echo.figures(measure.read_traces(level_frame(tmp_path / "echo.txt")), 0.9)
+    assert result["out_dc_v"] == pytest.approx(1.25, abs=1e-4)
+
+
+def test_echo_output_level_without_an_output_trace_fails(tmp_path):
+    path = level_frame(tmp_path / "echo.txt", names=("v(tx)", "v(vs)"))
+    with pytest.raises(measure.MeasureError, match="v\\(out\\)"):
+        echo.figures(measure.read_traces(path), 0.9)

@@ -10,9 +10,18 @@ import pytest
 
 from loirx import model
 from loirx.measure import MeasureError
-from loirx.model_bench import parameters, settling_time
+from loirx.model_bench import (figures, parameters, read_block_run, same_noise,
+                               settling_time)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
+
+# The case channel: A = -30, Cf 8 fF, C_sum 480 fF, follower 0.89, flat
+GAIN      = 30 * 262 / (480 + 30 * 8) * 0.89
+OUT_NOISE = 70e-9             # V/rtHz at out, the .noise spectrum of the case
+
+# Noise bandwidth of a Butterworth band-pass of prototype order n is
+# B (pi / 2n) / sin(pi / 2n), 1.0472 MHz for 1.9 to 2.9 MHz.
+BANDWIDTH = 1e6 * (math.pi / 6) / math.sin(math.pi / 6)
 
 
 def case(name):
@@ -103,6 +112,13 @@ def test_channel_gain_and_sign():
     assert model.gain_db(channel()) == pytest.approx(20 * math.log10(-expected), abs=1e-9)
 
 
+def case_source_noise(c_sum=480e-15):
+    gain = 30 * 262e-15 / (c_sum + 30 * 8e-15) * 0.89
+    lna = 3.5e-9 * c_sum / 262e-15
+    sw1 = math.sqrt(4 * model.BOLTZMANN * 300 * 200) * (262 + 46) / 262
+    return math.sqrt(lna ** 2 + sw1 ** 2 + (8e-9 / gain) ** 2), gain
+
+
 def test_source_noise_terms():
     lna = 3.5e-9 * 480 / 262
     sw1 = math.sqrt(4 * model.BOLTZMANN * 300 * 200) * (262 + 46) / 262
@@ -124,6 +140,127 @@ def test_echo_snr_scales_with_pressure():
     base = channel()
     assert (model.echo_snr_db(base, 134) - model.echo_snr_db(base, 67)
             == pytest.approx(6.02, abs=0.01))
+
+
+# Output noise and SNR
+
+def butterworth_power(frequency):
+    """|H|^2 of the band-pass, typed in from the low-pass prototype."""
+    omega = (frequency ** 2 - 1.9e6 * 2.9e6) / (frequency * 1e6)
+    return 1 / (1 + omega ** 6)
+
+
+def test_output_noise_is_the_noise_spectrum_through_the_band_pass():
+    # 70 nV/rtHz flat over 1 to 5 MHz, less the skirts beyond the grid
+    expected = OUT_NOISE * math.sqrt(BANDWIDTH)
+    assert model.output_noise(channel()) == pytest.approx(expected, rel=2e-3)
+
+
+def test_model_noise_at_out_is_source_noise_times_gain():
+    source, gain = case_source_noise()
+    assert model.model_output_density(channel())[14] == pytest.approx(source * gain, rel=1e-9)
+    expected = source * gain * math.sqrt(BANDWIDTH)
+    assert model.output_noise(channel(), model_noise=True) == pytest.approx(expected, rel=2e-3)
+
+
+def test_snr_on_noise_and_on_model_noise_differ_by_their_noise_ratio():
+    source, gain = case_source_noise()
+    difference = (model.echo_snr_db(channel(), model_noise=True)
+                  - model.echo_snr_db(channel()))
+    assert difference == pytest.approx(20 * math.log10(OUT_NOISE / (source * gain)), abs=1e-6)
+
+
+def test_pmut_noise_density_at_resonance():
+    # sqrt(4 k T Z / S) times 6.4 uV/Pa, S one third of 80 x 80 um2
+    pressure_300k = math.sqrt(4 * 1.380649e-23 * 300 * 1.35e6 / (80e-6 ** 2 / 3))
+    assert pressure_300k == pytest.approx(3.238e-3, rel=1e-3)
+    density = model.pmut_noise_density([model.F0], 300.0)[0]
+    assert density == pytest.approx(pressure_300k * 6.4e-6, rel=1e-9)
+    hot = model.pmut_noise_density([model.F0], 358.15)[0]
+    assert hot == pytest.approx(density * math.sqrt(358.15 / 300), rel=1e-9)
+
+
+def test_pmut_noise_adds_its_power_at_out():
+    frequency = np.linspace(1e6, 5e6, 40001)
+    omega, resonance = 2 * np.pi * frequency, 2 * np.pi * 2.4e6
+    pmut = (6.4e-6 / 2.2 * resonance ** 2
+            / np.abs(resonance ** 2 - omega ** 2 + 1j * omega * resonance / 2.2))
+    pressure = 4 * 1.380649e-23 * 300 * 1.35e6 / (80e-6 ** 2 / 3)
+    power = pressure * pmut ** 2 * GAIN ** 2 * butterworth_power(frequency)
+    expected = float(np.sum((power[1:] + power[:-1]) * np.diff(frequency)) / 2)
+
+    base = channel()
+    added = model.output_noise(base, pmut_thermal=True) ** 2 - model.output_noise(base) ** 2
+    assert added == pytest.approx(expected, rel=0.01)
+    snr_loss = model.echo_snr_db(base) - model.echo_snr_db(base, pmut_thermal=True)
+    channel_power = model.output_noise(base) ** 2
+    assert snr_loss == pytest.approx(10 * math.log10(1 + expected / channel_power), abs=0.05)
+
+
+def test_long_burst_reaches_the_steady_state_amplitude(monkeypatch):
+    # 40 cycles settle the PMUT and the band-pass, so mid-burst the echo is
+    # 67 Pa times S_RX times the channel's gain, peak to peak
+    monkeypatch.setattr(model, "ECHO_CYCLES", 40)
+    waveform = model.echo_waveform(channel())
+    middle = waveform[int(8e-6 * model.SAMPLE_RATE):int(14e-6 * model.SAMPLE_RATE)]
+    steady = 67 * 6.4e-6 * GAIN * math.sqrt(butterworth_power(np.array([2.4e6]))[0])
+    assert middle.max() - middle.min() == pytest.approx(steady, rel=5e-3)
+
+
+def test_echo_of_four_cycles_against_the_steady_state():
+    # The band-pass overshoots the steady state by a few percent
+    waveform = model.echo_waveform(channel())
+    ratio = (waveform.max() - waveform.min()) / (67 * 6.4e-6 * GAIN)
+    assert 1.0 < ratio < 1.06
+
+
+def test_echo_snr_known_answer():
+    steady = 20 * math.log10(67 * 6.4e-6 * GAIN / (2 * math.sqrt(2))
+                             / (OUT_NOISE * math.sqrt(BANDWIDTH)))
+    assert steady == pytest.approx(26.26, abs=0.01)
+    assert 0.0 < model.echo_snr_db(channel()) - steady < 0.5
+
+
+def test_extra_capacitance_scales_the_noise_spectrum_by_the_model():
+    loaded = channel().with_extra_capacitance(100e-15)
+    base_source, base_gain = case_source_noise()
+    source, gain = case_source_noise(580e-15)
+    expected = OUT_NOISE * source * gain / (base_source * base_gain)
+    assert loaded.out_noise[14] == pytest.approx(expected, rel=1e-9)
+    assert loaded.c_sum == pytest.approx(580e-15, rel=1e-12)
+    assert channel().out_noise[14] == pytest.approx(OUT_NOISE, rel=1e-12)
+
+
+def test_sweeps_start_at_the_channel_itself():
+    pressure_rows, capacitance_rows = model.sweeps(channel())
+    at_67 = [row for row in pressure_rows if row[0] == 67][0]
+    assert at_67[1] == pytest.approx(model.echo_snr_db(channel()), abs=1e-9)
+    assert capacitance_rows[0][1] == pytest.approx(at_67[1], abs=1e-9)
+    assert capacitance_rows[0][2] == pytest.approx(at_67[2], abs=1e-9)
+
+
+# Bench figures
+
+def test_bench_figures_known_answers():
+    source, gain = case_source_noise()
+    result = figures(channel(), 20.0, 7.0)
+    assert result["model_vn_uvrms"] == pytest.approx(source * 1e9, rel=1e-6)
+    assert result["noise_error_db"] == pytest.approx(20 * math.log10(source * 1e9 / 7.0),
+                                                     abs=1e-6)
+    assert result["out_vn_uvrms"] == pytest.approx(OUT_NOISE * 1e6 * math.sqrt(BANDWIDTH),
+                                                   rel=2e-3)
+    assert result["gain_error_db"] == pytest.approx(20 - 20 * math.log10(gain), abs=1e-9)
+    assert result["snr_db"] == pytest.approx(model.echo_snr_db(channel()), abs=1e-12)
+    assert result["snr_db"] < result["snr_model_noise_db"]
+    assert result["snr_pmut_db"] < result["snr_db"] - 5
+
+
+def test_gain_error_is_unsigned_in_both_directions():
+    model_gain = 20 * math.log10(GAIN)
+    above = figures(channel(), model_gain + 0.4, 7.0)["gain_error_db"]
+    below = figures(channel(), model_gain - 0.4, 7.0)["gain_error_db"]
+    assert above == pytest.approx(0.4, abs=1e-9)
+    assert below == pytest.approx(0.4, abs=1e-9)
 
 
 # Inputs
@@ -151,8 +288,111 @@ def test_missing_parameter_file_fails():
 
 
 def test_block_run_with_a_column_missing_fails():
-    with pytest.raises(MeasureError, match="no column ci_f"):
+    with pytest.raises(MeasureError, match="model_ac.txt: no column ci_f"):
         parameters(case("missing_column"), 300.0)
+
+
+def test_block_run_known_answers():
+    values, transistor = parameters(case("block_run"), 300.0)
+    assert values["r_sw1"] == pytest.approx(200, rel=1e-9)
+    assert values["c_inner"] == pytest.approx(46e-15, rel=1e-6)
+    assert values["lna_noise"][3] == pytest.approx(100e-9 / 30, rel=1e-9)
+    assert values["buf_noise"][3] == pytest.approx(100e-9 * math.sqrt(1 - 0.89 ** 2), rel=1e-6)
+    assert values["out_noise"][3] == pytest.approx(70e-9, rel=1e-9)
+    assert transistor["gain_db"] == pytest.approx(20, abs=1e-9)
+    assert transistor["vn_uvrms"] == pytest.approx(7.0, rel=1e-9)
+
+
+def test_output_spectrum_must_match_the_noise_run():
+    same_noise(7.05, 7.0)
+    with pytest.raises(MeasureError, match="model_channel_noise.txt gives 14.1"):
+        same_noise(14.1, 7.0)
+    with pytest.raises(MeasureError, match="gives 3.5"):
+        same_noise(3.5, 7.0)
+
+
+def test_block_run_cut_inside_a_line_fails():
+    path = os.path.join(case("block_run_cut"), "model_channel_noise.txt")
+    with pytest.raises(MeasureError, match=rf"{path}, line 10: 1 values"):
+        parameters(case("block_run_cut"), 300.0)
+
+
+def test_block_run_cut_at_a_line_end_fails():
+    path = case("lna_noise_cut_short.txt")
+    with pytest.raises(MeasureError, match=rf"{path}, line 9: ends at 4.5e\+06, short of 5e\+06"):
+        read_block_run(path, ("frequency", "lna_out_nv"), (1e6, 5e6))
+
+
+def test_garbled_block_run_fails():
+    path = case("channel_noise_garbled.txt")
+    with pytest.raises(MeasureError, match=rf"{path}, line 5: '7.0OOOOOe\+01' is not a number"):
+        read_block_run(path, ("frequency", "channel_nv"), (1e6, 5e6))
+
+
+def test_missing_block_run_fails():
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_block_run(case("absent.txt"), ("frequency",), (1e6, 5e6))
+
+
+def truncated_file():
+    return os.path.join(CASES, "truncated", "ff_hot", "model_parameters.json")
+
+
+def test_truncated_parameter_file_fails():
+    with pytest.raises(MeasureError, match=rf"{truncated_file()}, line 314: not JSON"):
+        model.read_parameters(truncated_file())
+
+
+def test_bad_parameter_names_its_file():
+    path = case("negative_capacitance.json")
+    with pytest.raises(MeasureError, match=rf"{path}: c_inner"):
+        model.load_channel(path)
+
+
+# Corner files
+
+def corner_file(corner):
+    return os.path.join(CASES, "corners", corner, "model_parameters.json")
+
+
+ALL_CORNERS = [corner_file(corner) for corner in model.CORNERS]
+
+
+@pytest.mark.parametrize("order", [ALL_CORNERS, ALL_CORNERS[::-1]])
+def test_cli_picks_the_worst_corner_in_both_orders(order, tmp_path):
+    table = tmp_path / "snr.rst"
+    assert model.main(order + ["--table", str(table)]) == 0
+    text = table.read_text()
+    assert "at ss_hot, the corner of" in text
+    snr = 20 * math.log10(67 * 6.4e-6 * GAIN / (2 * math.sqrt(2))
+                          / (90e-9 * math.sqrt(BANDWIDTH)))
+    row = text.split("   * - 67\n")[1].split("\n")[0]
+    assert float(row.split("- ")[1]) == pytest.approx(snr, abs=0.5)
+
+
+def test_cli_refuses_four_corners(tmp_path, capsys):
+    assert model.main(ALL_CORNERS[:4] + ["--table", str(tmp_path / "snr.rst")]) == 1
+    assert "no parameter file for ff_hot" in capsys.readouterr().err
+    assert not (tmp_path / "snr.rst").exists()
+
+
+def test_cli_refuses_a_corner_given_twice(tmp_path, capsys):
+    files = ALL_CORNERS + [corner_file("tt")]
+    assert model.main(files + ["--table", str(tmp_path / "snr.rst")]) == 1
+    error = capsys.readouterr().err
+    assert f"{corner_file('tt')}: corner tt given twice" in error
+
+
+def test_cli_refuses_a_file_outside_a_corner_folder(tmp_path, capsys):
+    files = ALL_CORNERS[:4] + [case("channel.json")]
+    assert model.main(files + ["--table", str(tmp_path / "snr.rst")]) == 1
+    assert f"{case('channel.json')}: its folder 'model' is not a corner" in capsys.readouterr().err
+
+
+def test_cli_refuses_a_truncated_file(tmp_path, capsys):
+    files = ALL_CORNERS[:4] + [truncated_file()]
+    assert model.main(files + ["--table", str(tmp_path / "snr.rst")]) == 1
+    assert f"{truncated_file()}, line 314: not JSON" in capsys.readouterr().err
 
 
 # Recovery
