@@ -190,10 +190,10 @@ The table below gives each row of the specification at its worst corner. All fig
      - transient, schematic by signoff's label (kit output cells), core extracted
    * - Pulse-echo SNR at 67 Pa peak to peak, channel noise only
      - at least 22 dB
-     - 26.76 dB
+     - 26.67 dB
      - ss_hot
-     - 4.76 dB
-     - model
+     - 4.67 dB
+     - model on the extracted core's ``.noise``
    * - Model in-band gain against the transistors
      - at most 1 dB
      - 0.0005 dB
@@ -232,7 +232,7 @@ The table below gives each row of the specification at its worst corner. All fig
      - extracted core
    * - Pulse-echo SNR, stretch
      - at least 27 dB
-     - 26.76 dB
+     - 26.67 dB
      - ss_hot
      - missed at ss_hot
      - model
@@ -272,6 +272,130 @@ The core alone is also signed off by ``signoff run signoff/loirx_rx.toml``: zero
 
 The noise bench finds the 5 V devices that are on with under 5 mV across their channel in a first operating point, gives them and SW2 tnoimod 0, and fails if SW1's series switch, either gate driver or four latch devices of the shifters are not among them. It prints each group's share of the noise power. At ss_hot the LNA gives 81.1%, SW1's series switch 14.8%, the two gate drivers and their latches 1.04%, and the rest 3.1%.
 
+4.1 Supply rejection
+--------------------
+
+The self-biased LNA passes its supply to the output. The table gives each rail's transfer to ``out`` at 2.4 MHz over the signal gain from the PMUT source, and the white rail noise density over 1.9 to 2.9 MHz that would add 2 uVrms at the source, from the ``psr`` bench of the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - vdd over signal
+     - vddhv over signal
+     - vdd noise for 2 uVrms (nV/rtHz)
+     - vddhv noise for 2 uVrms (nV/rtHz)
+   * - tt
+     - 0.359 (-8.9 dB)
+     - 0.109 (-19.3 dB)
+     - 5.58
+     - 18.35
+   * - sf_cold
+     - 0.367 (-8.7 dB)
+     - 0.109 (-19.2 dB)
+     - 5.45
+     - 18.33
+   * - fs_cold
+     - 0.332 (-9.6 dB)
+     - 0.109 (-19.2 dB)
+     - 6.03
+     - 18.31
+   * - ss_hot
+     - 0.354 (-9.0 dB)
+     - 0.107 (-19.4 dB)
+     - 5.66
+     - 18.70
+   * - ff_hot
+     - 0.397 (-8.0 dB)
+     - 0.111 (-19.1 dB)
+     - 5.04
+     - 18.06
+
+The supplies must therefore stay below 4.5 nV/rtHz on vdd and 15 nV/rtHz on vddhv across 1.9 to 2.9 MHz, which keeps each rail's share under 2 uVrms at the source at every corner. Both limits are the project's own rows (``rail_noise_vdd``, ``rail_noise_vddhv``), so a change that passes more of a rail fails sign-off before this page is wrong.
+
+4.2 Output range
+----------------
+
+The PMOS follower's output sits above its gate, so the swing left at ``out`` is its distance to vdd after SW2's pedestal. The ``range`` bench holds the channel in the receive state after a reset pulse and drives echoes from 67 Pa to 50 kPa peak to peak, fitting each echo's gain as the echo bench does. It leaves out the PMUT ring that the series switch's step adds in a real frame, which raises ``out`` by about 15 mV more (1.314 V at sf_cold in the echo bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Headroom to vdd (V)
+     - Small-signal echo gain (dB)
+     - Echo at 1 dB compression (Pa, peak to peak)
+     - Above the 67 Pa echo (dB)
+   * - tt
+     - 0.579
+     - 20.48
+     - 16,660
+     - 47.9
+   * - sf_cold
+     - 0.321
+     - 21.05
+     - 11,870
+     - 45.0
+   * - fs_cold
+     - 0.498
+     - 20.56
+     - 16,160
+     - 47.6
+   * - ss_hot
+     - 0.486
+     - 20.52
+     - 14,630
+     - 46.8
+   * - ff_hot
+     - 0.853
+     - 18.99
+     - 16,960
+     - 48.1
+
+At sf_cold the follower's headroom sets the compression point. Over the six mismatch samples of the echo bench at tt, the output's DC level before the echo spans 1.2317 to 1.2370 V (5.3 mV), against the 0.58 V of headroom there, so mismatch takes about 1% of the range. The own row ``echo_range`` holds the compression point at least 20 dB above the specification's echo (670 Pa).
+
+4.3 Pulse-echo SNR
+------------------
+
+The SNR row combines the transistor channel's ``.noise`` output spectrum at ``out``, passed through a sixth-order Butterworth band-pass of 1.9 to 2.9 MHz, with the model's echo of 67 Pa peak to peak at ``out``. The model's own noise gives the SNR beside it as a check, 0.08 to 0.12 dB higher. The PMUT's own thermal noise is the medium's pressure noise, sqrt(4kTZ/S) with Z = 1.35 MRayl and S one third of 80 x 80 um2, taken at the corner's temperature, white in pressure and shaped by the PMUT's resonance (2.4 MHz, Q 2.2). At ``vs`` it is 20.7 nV/rtHz at resonance at 27 C and 22.6 nV/rtHz at 85 C, falling to 13 to 14 nV/rtHz at 2.9 MHz. It is added in power after the channel's transfer, and it is larger than the channel's own noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - SNR on ``.noise`` (dB)
+     - SNR on the model's noise (dB)
+     - SNR with the PMUT's thermal noise (dB)
+     - Source-referred noise (uVrms)
+   * - tt
+     - 28.86
+     - 28.97
+     - 17.99
+     - 5.52
+   * - sf_cold
+     - 28.75
+     - 28.83
+     - 18.65
+     - 5.59
+   * - fs_cold
+     - 29.71
+     - 29.80
+     - 18.74
+     - 5.00
+   * - ss_hot
+     - 26.67
+     - 26.76
+     - 17.09
+     - 7.10
+   * - ff_hot
+     - 28.10
+     - 28.23
+     - 17.23
+     - 6.02
+
 5 Typical curves
 ================
 
@@ -287,7 +411,7 @@ The pulse-echo frame at tt, with the frame's events marked, comes from the echo 
 
 .. image:: echo_tt.png
 
-The model predicts the SNR against the echo's pressure and against parasitic capacitance added at the LNA input, at ss_hot, the corner of lowest SNR. With the PMUT's own thermal noise (the medium's pressure noise through the PMUT, 20.7 nV/rtHz at ``vs`` at resonance at 27 C and 22.6 nV/rtHz at 85 C) the SNR at 67 Pa falls from 26.8 to 17.1 dB, since that noise is larger than the channel's.
+The model predicts the SNR against the echo's pressure and against parasitic capacitance added at the LNA input, at ss_hot, the corner of lowest SNR. With the PMUT's own thermal noise (the medium's pressure noise through the PMUT, 20.7 nV/rtHz at ``vs`` at resonance at 27 C and 22.6 nV/rtHz at 85 C) the SNR at 67 Pa falls from 26.7 to 17.1 dB, since that noise is larger than the channel's.
 
 .. image:: snr.png
 
@@ -471,9 +595,9 @@ The list below says which runs stand behind this datasheet.
 
 - Made in CI: every row above at every corner of the specification on the extracted core, the six mismatch samples of the recovery row at tt, the core's DRC and LVS, the core's three margin rows at every corner, the sequencer's testbench, reset test and flow, and four planted faults in five entries, each caught (a 2 x 2 um MIM by the gain row, exchanged level-shifter outputs by the echo row and by the start-up row's safe-state check, exchanged SW1 gates in the core's wiring by the core's LVS, and overlapping shunt and series switches by the sequencer's testbench).
 - Made once outside CI: each block's bench at six crossings of the corner ranges (``make crossings``, ``doc/crossings.rst``). Every row holds there but power, which the specification bounds at tt alone. The lowest gain is 18.49 dB, at ff, 85 C with res and cap high, the highest noise 7.06 uVrms at ss, 85 C with res and cap low, and the largest recovery 3.82 mV at sf, -20 C with res and cap low.
-- Not made: mismatch beyond the six samples at tt, mismatch at the other corners, extraction with wire resistance, periodic noise (ngspice has none, and the receive state is static), the PMUT's thermal noise in the signed SNR row (it is in the plots above), antenna checks of the core, a supply rejection bench, and the follower's output range.
+- Not made: mismatch beyond the six samples at tt, mismatch at the other corners, extraction with wire resistance, periodic noise (ngspice has none, and the receive state is static), the PMUT's thermal noise in the signed SNR row (it is in the plots above), antenna checks of the core, and periodic supply rejection (the ``psr`` bench is small-signal).
 
 9 Limitations
 =============
 
-The noise row keeps 0.89 uVrms of margin at ss_hot, where the self-biased LNA runs at its lowest current, and the stretch row of 5 uVrms is out of reach of this topology (the LNA alone gives about 6.4 uVrms there). The model's integrated noise reads below the transistor channel's, and the model bench gives only SW1 and SW2 tnoimod 0, not the shifters' devices. The recovery figure is about one third offset and two thirds the PMUT's ring at the check, so it scales with the channel's gain and with the PMUT's coupling, which the bench model takes at the upper end of AlN PMUTs. The inner electrode floats down to -0.58 V at fs_cold for the 104 ns between the shunt's release and the series switch closing, which forward-biases SW1's drain junctions by up to 0.58 V at -20 C.
+The noise row keeps 0.89 uVrms of margin at ss_hot, where the self-biased LNA runs at its lowest current, and the stretch row of 5 uVrms is out of reach of this topology (the LNA alone gives about 6.4 uVrms there). The model's own integrated noise reads 0.08 to 0.12 dB below the transistor channel's, and the model bench gives only SW1 and SW2 tnoimod 0, not the shifters' devices, so the signed SNR is taken on the transistors' ``.noise``. The recovery figure is about one third offset and two thirds the PMUT's ring at the check, so it scales with the channel's gain and with the PMUT's coupling, which the bench model takes at the upper end of AlN PMUTs. The inner electrode floats down to -0.58 V at fs_cold for the 104 ns between the shunt's release and the series switch closing, which forward-biases SW1's drain junctions by up to 0.58 V at -20 C.

@@ -50,10 +50,15 @@ The datasheet is `doc/datasheet.rst`. The figures below come from `signoff run s
 | Reset loop phase margin, worse of the two reset states (deg) | at least 45 | 58.6 | 55.7 | 74.4 | 65.2 | 55.1 | `loop` |
 | Start-up settling after both rails, safe state checked (ns) | at most 1000 | 0 | 0 | 0 | 0 | 0 | `startup` |
 | Receive loop gain against A Cf / (C_INNER + Cp + Cf) (dB, own row) | within 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | `loop` |
-| Pulse-echo SNR at 67 Pa, channel noise (dB) | at least 22 | 28.97 | 28.83 | 29.80 | 26.76 | 28.23 | `model`, model |
+| Pulse-echo SNR at 67 Pa, channel noise (dB) | at least 22 | 28.86 | 28.75 | 29.71 | 26.67 | 28.10 | `model`, model on `.noise` |
 | Model gain against the transistors (dB) | at most 1 | 0.0000 | 0.0000 | 0.0000 | 0.0005 | 0.0000 | `model`, model |
+| White vdd noise that adds 2 uVrms at the source (nV/rtHz, own row) | at least 4.5 | 5.58 | 5.45 | 6.03 | 5.66 | 5.04 | `psr` |
+| White vddhv noise that adds 2 uVrms at the source (nV/rtHz, own row) | at least 15 | 18.35 | 18.33 | 18.31 | 18.70 | 18.06 | `psr` |
+| Echo at 1 dB compression of the echo gain (Pa peak to peak, own row) | at least 670 | 16,660 | 11,870 | 16,160 | 14,630 | 16,960 | `range` |
 
 The sequencer's rows run once: its testbench makes 14,732 checks with no failure (`seq_tb`), no output is unknown after reset (`seq_reset`), and the stock OpenROAD flow on sky130hd routes it with no violation and 39.4 ns of setup and 0.295 ns of hold slack at the slow and fast corners with a 5% derate (`seq_flow`). A whole `signoff run signoff/loirx.toml` ends in SIGNOFF PASS with its four planted faults caught, the exchanged shifter outputs at both the echo and the start-up rows.
+
+The SNR row takes the transistor channel's `.noise` spectrum at `out` through the band-pass, with the model's echo. The datasheet gives the rails' noise limits (4.5 nV/rtHz on vdd and 15 nV/rtHz on vddhv over the band), the output range and the SNR with the PMUT's own thermal noise at every corner.
 
 The core alone is signed off by `signoff run signoff/loirx_rx.toml`, which ended in SIGNOFF PASS on the same day: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of the core with its five leaves, and three rows of the core's own with margin, at every corner on the extracted core. The noise is at most 7.4 uVrms (7.11 at ss_hot), the recovery at the worst phase of the ring at most 4.5 mV (3.58 at sf_cold), and the worst wire or via current at most half the kit's DC limit (0.413 at ff_hot, from the `em` bench).
 
