@@ -129,7 +129,7 @@ The two cases from a second reading of the plan are resolved as follows.
 - The assembled core is never checked or extracted (R11): fixed. The core is drawn, listed with its layout, and signed off in its own configuration.
 - SW2 opens while the PMUT still rings (R12): fixed in the PMUT model and the frame, covered by the echo bench's ``ring_v`` and the recovery row.
 
-The third round read the drawn core, its benches and its model again, and then the column's plan. Its findings on the drawn core are fixed here. Those on the model, the supply and the documents, and those on the column, are listed with the work that will cover them.
+The third round read the drawn core, its benches and its model again, and then the column's plan. Its findings on the drawn core, the model, the supply and the documents are fixed here. Those on the column are listed with the work that will cover them.
 
 .. list-table:: Third round
    :header-rows: 1
@@ -161,35 +161,35 @@ The third round read the drawn core, its benches and its model again, and then t
      - The shifter has a 5 V output driver (4/0.5 over 2/0.5 um), whose on device holds the gate with an eighth of the latch pull-up's resistance.
      - ``noise`` at ss_hot prints each group's share: ``ser_g`` and ``shu_g`` together 1.04%. ``lshift_flip`` at fs_cold: 0.35 and 0.77 ns, far inside the 104 ns gaps
    * - R24
-     - The supply's transfer to ``out`` is not bounded by any bench or line of the datasheet.
+     - The supply's transfer to ``out`` was bounded by no bench or line of the datasheet. At 2.4 MHz vdd reaches ``out`` at about a third of the signal gain.
      - medium
-     - A ``psr`` bench and the rails' noise limits in the datasheet.
-     - Not built yet: the supply, range and model work that follows this margin work
+     - A ``psr`` bench prints both rails' transfers over the signal gain and the white rail noise that adds 2 uVrms at the source, at every corner. The datasheet states 4.5 nV/rtHz on vdd and 15 nV/rtHz on vddhv.
+     - ``psr``: vdd 0.33 to 0.40 of the signal gain and vddhv 0.107 to 0.111, limits of 5.04 (ff_hot) and 18.06 nV/rtHz, held by the own rows ``rail_noise_vdd`` and ``rail_noise_vddhv``
    * - R25
-     - The follower's output range after SW2's pedestal is not stated.
+     - The follower's output range after SW2's pedestal was not stated.
      - low
-     - A range bench and the echo pressure at 1 dB compression.
-     - Not built yet, as R24
+     - A ``range`` bench prints the headroom to vdd and the echo pressure for 1 dB compression of the echo gain.
+     - ``range``: 0.321 V of headroom and 11.9 kPa at 1 dB compression at sf_cold, 14.6 kPa at ss_hot, held by the own row ``echo_range`` (at least 670 Pa)
    * - R26
-     - The SNR was built on the model's own noise, about 0.36 dB optimistic at ss_hot.
+     - The SNR was built on the model's own noise, which reads below the transistors' ``.noise``.
      - medium
-     - The SNR takes the ``.noise`` output spectrum.
-     - Not built yet, as R24
+     - The SNR takes the transistor channel's ``.noise`` spectrum at ``out`` through the band-pass, with the model's own noise printed beside it.
+     - ``model``: 26.67 dB at ss_hot on ``.noise`` against 26.76 on the model's noise
    * - R27
-     - Four mutations of the model pass every test.
+     - Four mutations of the model passed every test.
      - medium
-     - Known-answer tests for every figure of the model.
-     - Not built yet, as R24
+     - Known-answer tests for each figure of the model.
+     - ``tests/test_model.py``: the output noise times sqrt 2 and the missing band-pass each fail seven tests, the doubled PMUT noise power one or two, the doubled echo five (each mutation tried on a copy)
    * - R28
-     - The model bench accepts four corner files of five and a corner given twice.
+     - The model's command accepted four corner files of five and a corner given twice, and a truncated block run failed with numpy's own message.
      - medium
-     - Each refused with the file and line named.
-     - Not built yet, as R24
+     - Each refused with a message naming the file and, for a text file, the line.
+     - ``tests/test_model.py`` with the cases in ``tests/cases/model/``
    * - R29
-     - The results table takes its sources from a table in the code.
+     - The results table took its sources from a table in the code, and rows that signoff ran on a schematic were called extracted.
      - low
-     - Sources from signoff's record of the run.
-     - Not built yet, as R24
+     - The source of each figure comes from the netlist label that signoff writes for the run and the bench that the row reads, and the datasheet's transient rows say that signoff labels them schematic.
+     - ``tests/test_results.py``, ``doc/results.rst`` from ``make datasheet``
    * - R33
      - The recovery figure read one point at the check, which falls near a zero crossing of the PMUT's ring, and the worst deviation within half a period was 6.0 mV at ff_hot. The drift at ff_hot came from leakage on the floating input.
      - high
@@ -206,15 +206,15 @@ The third round read the drawn core, its benches and its model again, and then t
      - The loop bench probes the reset loop in both states and reports the worse. A double-injection probe agreed with the cut within 1.7 degrees at five corners.
      - ``loop``: 55.1 degrees at ff_hot (burst state) on the extracted core, the worst corner. The column's loop bench belongs to the column work
    * - R36
-     - The ``loop_formula`` row cannot fail, since its capacitance channels measure the return channel's own admittances.
+     - The ``loop_formula`` row could not fail, since its capacitance channels measured the return channel's own divider.
      - medium
-     - A, Cf and Cp from independent runs, and the return swept to 1 Hz against a DC-held copy.
-     - Not built yet, as R24
+     - A, Cf, Cp and C_INNER come from copies of their own, and the return channel with its hold is compared with a DC-held copy from 1 Hz up. The row's figure is the larger of the two errors.
+     - ``loop``: 7e-5 dB at worst on the clean deck. On copies of the deck, Cgd left out of the probe gave -7.4 dB, Cf from the MIM alone +12.5 dB and the hold from ``lna_out`` -59.6 dB, each a miss
    * - R37
-     - The mismatch run reports no spread of the output's DC level.
+     - The mismatch run reported no spread of the output's DC level.
      - low
-     - The mismatch run prints it.
-     - Not built yet, as R24
+     - The echo post prints ``out_dc_v``, so the six mismatch samples show its spread.
+     - ``echo`` at tt: 1.2317 to 1.2370 V over six samples, against 0.58 V of headroom
    * - R30
      - A pfet_01v8 power gate in triode is dominated by flicker noise at ss_hot.
      - high

@@ -95,3 +95,9 @@ Each failure met while designing the channel is kept here with its cause and fix
    * - LNA drain strap at 3.1 mA/um and single via2 and via3 cuts at up to 0.79 mA at ff_hot
      - The core was drawn with minimum straps and one cut at every via, and the LNA draws 0.72 mA at ff_hot.
      - Metal1 columns of 0.36 um, 0.8 um metal2 and metal3 runs and 2 x 2 via arrays on every supply and LNA path. The ``em`` bench reads 0.41 of the kit's limit at worst, at ff_hot.
+   * - Loop-formula row at -3e-6 dB at every corner, unable to fail
+     - Its capacitance channels measured the same admittances that make the return channel's divider, so the formula rebuilt the probe's own result, and the floating-input hold was never checked.
+     - A, Cf, Cp and C_INNER from copies of their own, and the return path compared with a DC-held copy from 1 Hz up. The old 1 GH hold resonated near 7 Hz, inside the new sweep, so the return channel's hold is now 1e16 H (near 2 mHz).
+   * - SNR 0.1 dB optimistic at ss_hot
+     - The SNR was built on the model's own noise, which leaves out part of the input network and reads 0.08 to 0.12 dB below the transistors' ``.noise``.
+     - The SNR takes the ``.noise`` output spectrum through the band-pass, and the model's noise is printed beside it.
