@@ -593,7 +593,7 @@ The sequencer's self-checking testbench runs ten frames against a reference mode
 
 The list below says which runs stand behind this datasheet.
 
-- Made in CI: every row above at every corner of the specification on the extracted core, the six mismatch samples of the recovery row at tt, the core's DRC and LVS, the core's three margin rows at every corner, the sequencer's testbench, reset test and flow, and four planted faults in five entries, each caught (a 2 x 2 um MIM by the gain row, exchanged level-shifter outputs by the echo row and by the start-up row's safe-state check, exchanged SW1 gates in the core's wiring by the core's LVS, and overlapping shunt and series switches by the sequencer's testbench).
+- Run by CI on every landing, whose own figures are in its log and not on this page: every row above at every corner of the specification on the extracted core, the supply, range and rail rows, the six mismatch samples of the recovery row at tt, the core's DRC and LVS, the core's three margin rows at every corner, the sequencer's testbench, reset test and flow, and four planted faults in five entries, each caught (a 2 x 2 um MIM by the gain row, exchanged level-shifter outputs by the echo row and by the start-up row's safe-state check, exchanged SW1 gates in the core's wiring by the core's LVS, and overlapping shunt and series switches by the sequencer's testbench).
 - Made once outside CI: each block's bench at six crossings of the corner ranges (``make crossings``, ``doc/crossings.rst``). Every row holds there but power, which the specification bounds at tt alone. The lowest gain is 18.49 dB, at ff, 85 C with res and cap high, the highest noise 7.06 uVrms at ss, 85 C with res and cap low, and the largest recovery 3.82 mV at sf, -20 C with res and cap low.
 - Not made: mismatch beyond the six samples at tt, mismatch at the other corners, extraction with wire resistance, periodic noise (ngspice has none, and the receive state is static), the PMUT's thermal noise in the signed SNR row (it is in the plots above), antenna checks of the core, and periodic supply rejection (the ``psr`` bench is small-signal).
 
