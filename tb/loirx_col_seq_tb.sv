@@ -1,0 +1,397 @@
+// -----------------------------------------------------------------------------
+//  loirx_col_seq_tb.sv    Self-checking testbench for the column sequencer
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module loirx_col_seq_tb;
+
+    // Frame, in cycles from the first tx rising edge
+    localparam real Period      = 52.08;
+    localparam int  Wake        = 16;
+    localparam int  HalfCycles  = 4;
+    localparam int  Pulses      = 4;
+    localparam int  BurstEnd    = 32;
+    localparam int  ShuntOff    = 38;
+    localparam int  SeriesOn    = 40;
+    localparam int  ResetOff    = 70;
+    localparam int  ResetOn     = 70 + 192;
+    localparam int  SeriesOff   = ResetOn + 2;
+    localparam int  ShuntOn     = SeriesOff + 2;
+    localparam int  RowOff      = ShuntOn + 1;
+    localparam real BurstMhz    = 2.4;
+
+    // Frame, in cycles from the accepted start
+    localparam int  Release     = Wake + RowOff;
+
+    logic       clk   = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       start = 1'b0;
+    logic [2:0] row   = 3'd0;
+    logic       tx, shunt_on, series_on, reset_on;
+    logic [7:0] row_sel;
+
+    int failures = 0;
+    int checks   = 0;
+
+    // Reference model state
+    bit       active    = 1'b0;
+    int       cycle     = 0;
+    bit [2:0] frame_row = 3'd0;
+    int       frames    = 0;
+    event     frame_done;
+
+    loirx_col_seq dut (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .start     (start),
+        .row       (row),
+        .tx        (tx),
+        .shunt_on  (shunt_on),
+        .series_on (series_on),
+        .reset_on  (reset_on),
+        .row_sel   (row_sel)
+    );
+
+    always #(Period / 2) clk = ~clk;
+
+    // Check bookkeeping
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL at %0.2f ns: %s", $realtime, what);
+        end
+    endtask
+
+    function automatic string model_state();
+        if (active) return $sformatf("frame cycle %0d, row %0d", cycle, frame_row);
+        return "idle";
+    endfunction
+
+    task automatic check_output(input string name, input logic actual, input logic expected);
+        check(actual === expected,
+              $sformatf("%s is %b, expected %b (%s)", name, actual, expected, model_state()));
+    endtask
+
+    // Reference model
+    // The frame runs from the accepted start to Release, the first idle cycle,
+    // and a start is taken only on an edge that finds the model idle. The row
+    // is read on that edge and nowhere else.
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            active = 1'b0;
+            cycle  = 0;
+        end else if (active) begin
+            cycle++;
+            if (cycle == Release) begin
+                active = 1'b0;
+                frames++;
+                -> frame_done;
+            end
+        end else if (start) begin
+            active    = 1'b1;
+            cycle     = 0;
+            frame_row = row;
+            clear_edges();
+        end
+    end
+
+    function automatic int burst_cycle();
+        return cycle - Wake;
+    endfunction
+
+    function automatic logic expected_tx();
+        return active && burst_cycle() >= 0 && burst_cycle() < BurstEnd
+               && (burst_cycle() % (2 * HalfCycles)) < HalfCycles;
+    endfunction
+
+    function automatic logic expected_shunt();
+        return !(active && burst_cycle() >= ShuntOff && burst_cycle() < ShuntOn);
+    endfunction
+
+    function automatic logic expected_series();
+        return active && burst_cycle() >= SeriesOn && burst_cycle() < SeriesOff;
+    endfunction
+
+    function automatic logic expected_reset();
+        return !(active && burst_cycle() >= ResetOff && burst_cycle() < ResetOn);
+    endfunction
+
+    function automatic logic [7:0] expected_row_sel();
+        return active ? 8'd1 << frame_row : 8'd0;
+    endfunction
+
+    function automatic bit frame_safe();
+        return tx === 1'b0 && shunt_on === 1'b1 && series_on === 1'b0 && reset_on === 1'b1;
+    endfunction
+
+    // Output comparison, every cycle
+    // row_sel may change only between two samples that both find the frame
+    // signals safe, since the pixel gates its switches with it. An
+    // asynchronous reset is exempt, because it clears everything at once.
+    logic [7:0] last_row_sel = 8'd0;
+    bit         last_safe    = 1'b1;
+    bit         reset_seen   = 1'b0;
+
+    always @(negedge rst_n) reset_seen = 1'b1;
+
+    always @(negedge clk) begin
+        check_output("tx", tx, expected_tx());
+        check_output("shunt_on", shunt_on, expected_shunt());
+        check_output("series_on", series_on, expected_series());
+        check_output("reset_on", reset_on, expected_reset());
+        check(!(shunt_on === 1'b1 && series_on === 1'b1), "shunt_on and series_on both high");
+
+        check(row_sel === expected_row_sel(),
+              $sformatf("row_sel is %b, expected %b (%s)", row_sel, expected_row_sel(),
+                        model_state()));
+        check(!$isunknown(row_sel) && $onehot0(row_sel),
+              $sformatf("row_sel %b has more than one row", row_sel));
+        if (active)
+            check($onehot(row_sel), $sformatf("row_sel %b is not one-hot in a frame", row_sel));
+        if (row_sel !== last_row_sel && !reset_seen)
+            check(last_safe && frame_safe(),
+                  $sformatf("row_sel %b to %b outside the safe state (%s)", last_row_sel,
+                            row_sel, model_state()));
+
+        last_row_sel = row_sel;
+        last_safe    = frame_safe();
+        reset_seen   = !rst_n;
+    end
+
+    // Edge times of the current frame
+    realtime tx_rise [Pulses];
+    realtime tx_fall [Pulses];
+    int      tx_rises, tx_falls;
+    realtime shunt_fall, series_rise, reset_fall, reset_rise, series_fall, shunt_rise;
+    realtime row_on, row_off;
+    int      switch_edges, row_edges;
+
+    function automatic void clear_edges();
+        tx_rises     = 0;
+        tx_falls     = 0;
+        switch_edges = 0;
+        row_edges    = 0;
+    endfunction
+
+    always @(posedge tx) begin
+        if (tx_rises < Pulses) tx_rise[tx_rises] = $realtime;
+        tx_rises++;
+    end
+
+    always @(negedge tx) begin
+        if (tx_falls < Pulses) tx_fall[tx_falls] = $realtime;
+        tx_falls++;
+    end
+
+    always @(negedge shunt_on)  begin shunt_fall  = $realtime; switch_edges++; end
+    always @(posedge series_on) begin series_rise = $realtime; switch_edges++; end
+    always @(negedge reset_on)  begin reset_fall  = $realtime; switch_edges++; end
+    always @(posedge reset_on)  begin reset_rise  = $realtime; switch_edges++; end
+    always @(negedge series_on) begin series_fall = $realtime; switch_edges++; end
+    always @(posedge shunt_on)  begin shunt_rise  = $realtime; switch_edges++; end
+
+    always @(row_sel) begin
+        if (row_sel === 8'd0) row_off = $realtime;
+        else                  row_on  = $realtime;
+        row_edges++;
+    end
+
+    // Frame checks
+    // Edge times are taken from the first tx rising edge, and each must fall
+    // on its own clock edge to within 0.02 of a cycle.
+    task automatic check_event(input string name, input realtime at, input int expected);
+        real cycles;
+        cycles = (at - tx_rise[0]) / Period;
+        check(cycles > expected - 0.02 && cycles < expected + 0.02,
+              $sformatf("%s at cycle %0.2f, expected %0d", name, cycles, expected));
+    endtask
+
+    task automatic check_frame();
+        real period, duty;
+
+        check(tx_rises == Pulses, $sformatf("%0d tx pulses, expected %0d", tx_rises, Pulses));
+        check(tx_falls == Pulses, $sformatf("%0d tx falling edges, expected %0d", tx_falls, Pulses));
+        check(switch_edges == 6, $sformatf("%0d switch edges, expected 6", switch_edges));
+        check(row_edges == 2, $sformatf("%0d row_sel changes, expected 2", row_edges));
+        if (tx_rises < Pulses || tx_falls < Pulses) return;
+
+        // Wake and row release
+        check_event("row selected", row_on, -Wake);
+        check_event("row released", row_off, RowOff);
+
+        // Burst
+        for (int pulse = 0; pulse < Pulses; pulse++) begin
+            check_event($sformatf("tx rise %0d", pulse), tx_rise[pulse], 2 * HalfCycles * pulse);
+            check_event($sformatf("tx fall %0d", pulse), tx_fall[pulse], 2 * HalfCycles * pulse + HalfCycles);
+            duty = (tx_fall[pulse] - tx_rise[pulse]) / (2 * HalfCycles * Period);
+            check(duty > 0.499 && duty < 0.501, $sformatf("tx pulse %0d duty %0.3f", pulse, duty));
+            if (pulse > 0) begin
+                period = tx_rise[pulse] - tx_rise[pulse - 1];
+                check(1e3 / period > 0.999 * BurstMhz && 1e3 / period < 1.001 * BurstMhz,
+                      $sformatf("tx period %0.2f ns, not %0.1f MHz", period, BurstMhz));
+            end
+        end
+
+        // Switch events
+        check_event("shunt off", shunt_fall, ShuntOff);
+        check_event("series on", series_rise, SeriesOn);
+        check_event("SW2 open", reset_fall, ResetOff);
+        check_event("SW2 closed", reset_rise, ResetOn);
+        check_event("series off", series_fall, SeriesOff);
+        check_event("shunt on", shunt_rise, ShuntOn);
+
+        // Order
+        check(shunt_fall < series_rise, "series closed before the shunt opened");
+        check(series_fall < shunt_rise, "shunt closed before the series switch opened");
+        check(reset_fall > series_rise, "SW2 opened before the series switch closed");
+        check(reset_rise < series_fall, "series switch opened before SW2 closed");
+        check(row_on < tx_rise[0] && row_off > shunt_rise,
+              "row_sel changed inside the frame");
+    endtask
+
+    always @(frame_done) begin
+        @(negedge clk);
+        check_frame();
+    end
+
+    // Stimulus helpers
+    // The address is moved away right after each start so that a late
+    // sample would pick the wrong row.
+    task automatic idle(input int cycles);
+        repeat (cycles) @(negedge clk);
+    endtask
+
+    task automatic pulse_start(input bit [2:0] address);
+        @(negedge clk) begin start = 1'b1; row = address; end
+        @(negedge clk) begin start = 1'b0; row = ~address; end
+    endtask
+
+    task automatic start_during_frame(input bit [2:0] address);
+        start = 1'b1;
+        row   = address;
+        idle(1);
+        start = 1'b0;
+    endtask
+
+    task automatic wait_cycle(input int target);
+        do @(negedge clk); while (!(active && cycle == target));
+    endtask
+
+    task automatic check_safe(input string when);
+        check(frame_safe() && row_sel === 8'd0,
+              $sformatf("not in the safe state %s (tx %b shunt %b series %b reset %b row_sel %b)",
+                        when, tx, shunt_on, series_on, reset_on, row_sel));
+    endtask
+
+    // Watchdog
+    initial begin
+        #(Period * 40000);
+        check(1'b0, "time-out");
+        finish();
+    end
+
+    task automatic finish();
+        $display("failures = %0d", failures);
+        $display("checks = %0d", checks);
+        $finish(0);
+    endtask
+
+    // Tests
+    bit [2:0] back_to_back [7] = '{3'd2, 3'd7, 3'd0, 3'd3, 3'd6, 3'd1, 3'd4};
+    int       frames_before;
+
+    initial begin
+        // Reset
+        idle(3);
+        check_safe("in reset");
+        rst_n = 1'b1;
+        idle(10);
+        check_safe("when idle after reset");
+
+        // Every row address, with idle cycles between frames
+        for (int address = 0; address < 8; address++) begin
+            pulse_start(3'(address));
+            @(frame_done);
+            idle(3);
+            check_safe($sformatf("after the frame on row %0d", address));
+        end
+
+        // Back-to-back frames on different rows
+        // Each start lands on the first idle cycle after the previous frame.
+        pulse_start(3'd5);
+        foreach (back_to_back[index]) begin
+            @(frame_done);
+            pulse_start(back_to_back[index]);
+        end
+        @(frame_done);
+        idle(5);
+
+        // Start and a new address during a frame
+        // The last two land on the edge where the shunt closes and on the
+        // edge that releases the row.
+        fork
+            begin
+                wait_cycle(3);
+                start_during_frame(3'd1);
+                wait_cycle(Wake + 2);
+                start_during_frame(3'd2);
+                wait_cycle(Wake + SeriesOn);
+                start_during_frame(3'd3);
+                wait_cycle(Wake + 150);
+                start_during_frame(3'd4);
+                wait_cycle(Wake + ShuntOn - 1);
+                start_during_frame(3'd5);
+                start_during_frame(3'd6);
+            end
+            pulse_start(3'd7);
+        join
+        idle(10);
+        check(!active, "frame restarted by a start during a frame");
+
+        // Start held high, with the address moving every cycle
+        frames_before = frames;
+        fork
+            begin
+                @(negedge clk) start = 1'b1;
+                repeat (3) @(frame_done);
+                @(negedge clk) start = 1'b0;
+            end
+            begin
+                while (frames < frames_before + 3) @(negedge clk) row = row + 3'd3;
+            end
+        join
+        idle(5);
+
+        // Reset in the wake interval, the burst, the receive window and the
+        // row release
+        reset_at(8, 3'd2);
+        reset_at(Wake + 17, 3'd6);
+        reset_at(Wake + 120, 3'd0);
+        reset_at(Release - 1, 3'd4);
+
+        idle(5);
+        finish();
+    end
+
+    // Asynchronous reset in mid-cycle, with start high while it is held
+    task automatic reset_at(input int target, input bit [2:0] address);
+        pulse_start(address);
+        wait_cycle(target - 1);
+        @(posedge clk) #13;
+        rst_n = 1'b0;
+        #1 check_safe($sformatf("1 ns after reset at frame cycle %0d", target));
+        start = 1'b1;
+        row   = address + 3'd1;
+        idle(2);
+        start = 1'b0;
+        @(negedge clk) rst_n = 1'b1;
+        idle(10);
+        check_safe("when idle after a reset in a frame");
+        pulse_start(address + 3'd1);
+        @(frame_done);
+        idle(5);
+    endtask
+
+endmodule
