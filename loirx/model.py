@@ -30,6 +30,7 @@ model's own noise gives a second SNR beside it as a check.
 """
 
 import argparse
+import copy
 import json
 import math
 import os
@@ -60,6 +61,7 @@ PARAMETERS = ("frequency", "a_re", "a_im", "gf_re", "gf_im", "cf", "c_sum",
               "c_inner", "r_sw1", "lna_noise", "buf_noise", "out_noise",
               "temperature", "recovery")
 CORNERS    = ("tt", "sf_cold", "fs_cold", "ss_hot", "ff_hot")
+COLUMN_LENGTHS = (1, 2, 4, 8, 16, 32, 64, 128)
 
 
 # ------------------------------------------------------------------------------
@@ -342,6 +344,66 @@ def worst_corner(results):
 
 PRESSURES = (10, 20, 33.5, 50, 67, 100, 150, 200, 300)      # Pa peak to peak
 EXTRA_CAPACITANCE = (0, 25e-15, 50e-15, 100e-15, 150e-15, 200e-15, 300e-15)
+
+
+# ------------------------------------------------------------------------------
+#  Column
+# ------------------------------------------------------------------------------
+
+class Column:
+    """A column line shared by pixels, read by one follower at its foot.
+
+    The selected pixel's select switch (R_sel) drives the line's capacitance,
+    a fixed part (the follower's gate) plus a share for each pixel (its open
+    select and its length of wire), so between lna_out and the follower
+
+        H_col(f) = 1 / (1 + j 2 pi f R_sel (C_fixed + N C_pixel))
+
+    and the select adds its own 4kTR_sel through the same pole.
+    """
+
+    def __init__(self, select_ohm, pixel_farad, fixed_farad):
+        for name, value, low, high in (("select_ohm", select_ohm, 1.0, 1e7),
+                                       ("pixel_farad", pixel_farad, 1e-16, 1e-12),
+                                       ("fixed_farad", fixed_farad, 0.0, 1e-11)):
+            if not (isinstance(value, (int, float)) and math.isfinite(value)
+                    and low <= value <= high):
+                raise MeasureError(f"column {name} = {value} lies outside {low:g} to {high:g}")
+        self.select_ohm = float(select_ohm)
+        self.pixel_farad = float(pixel_farad)
+        self.fixed_farad = float(fixed_farad)
+
+    def capacitance(self, pixels):
+        if not (isinstance(pixels, int) and pixels >= 1):
+            raise MeasureError(f"a column of {pixels} pixels")
+        return self.fixed_farad + pixels * self.pixel_farad
+
+    def response(self, frequency, pixels):
+        tau = self.select_ohm * self.capacitance(pixels)
+        return 1 / (1 + 2j * math.pi * np.asarray(frequency, dtype=float) * tau)
+
+
+def in_column(channel, column, pixels):
+    """The channel as the selected pixel of a column of the given length.
+
+    The follower's noise at out is unchanged, while the rest of the noise at
+    out and the signal pass the column's pole.
+    """
+    response = column.response(channel.frequency, pixels)
+    select = np.sqrt(4 * BOLTZMANN * channel.temperature * column.select_ohm)
+    buffered = np.minimum(channel.buf_noise, channel.out_noise)
+    upstream = np.sqrt(channel.out_noise ** 2 - buffered ** 2)
+    changed = copy.copy(channel)
+    changed.gf = channel.gf * response
+    changed.out_noise = np.sqrt((upstream ** 2 + (select * np.abs(channel.gf)) ** 2)
+                                * np.abs(response) ** 2 + buffered ** 2)
+    return changed
+
+
+def column_rows(channel, column, lengths=COLUMN_LENGTHS):
+    """SNR of the selected pixel against the column's length."""
+    return [(pixels, echo_snr_db(in_column(channel, column, pixels)))
+            for pixels in lengths]
 
 
 def sweeps(channel):

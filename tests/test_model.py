@@ -410,3 +410,56 @@ def test_unsettled_trace_fails():
     value = np.where(np.arange(101) % 2 == 0, 0.0, 1e-3)
     with pytest.raises(MeasureError, match="not settled"):
         settling_time(time, value, 0.0, 0.1e-3)
+
+
+# Column
+
+def test_column_pole_takes_3_db_at_its_corner_frequency():
+    # 100 kohm into 63.15 fF plus eight 75 fF shares puts the pole at 2.4 MHz.
+    fixed = 1 / (2 * math.pi * model.F0 * 1e5) - 8 * 75e-15
+    column = model.Column(1e5, 75e-15, fixed)
+    response = column.response([model.F0], 8)[0]
+    assert abs(response) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    assert np.angle(response, deg=True) == pytest.approx(-45, abs=1e-6)
+    drop = model.gain_db(model.in_column(channel(), column, 8)) - model.gain_db(channel())
+    assert drop == pytest.approx(-3.0103, abs=0.01)
+
+
+def test_select_noise_adds_its_4ktr_through_the_follower():
+    # A 10 kohm select at 300 K is 12.87 nV/rtHz, 11.46 at out through the
+    # 0.89 follower, added in power to 70 nV/rtHz: the SNR falls 0.115 dB.
+    column = model.Column(1e4, 1e-16, 0.0)
+    before = model.echo_snr_db(channel())
+    after = model.echo_snr_db(model.in_column(channel(), column, 8))
+    assert after - before == pytest.approx(-0.1148, abs=0.003)
+
+
+def test_follower_noise_does_not_pass_the_column_pole():
+    # With the pole at 2.4 MHz and a silent select, the follower's 8 nV/rtHz
+    # stays whole while the rest of the 70 nV/rtHz halves in power.
+    fixed = 1 / (2 * math.pi * model.F0 * 1e5) - 8 * 75e-15
+    changed = model.in_column(channel(), model.Column(1e5, 75e-15, fixed), 8)
+    at = int(np.argmin(np.abs(changed.frequency - model.F0)))
+    upstream = 70e-9 ** 2 - 8e-9 ** 2
+    select = 4 * model.BOLTZMANN * 300 * 1e5 * 0.89 ** 2
+    expected = math.sqrt((upstream + select) / 2 + 8e-9 ** 2)
+    assert changed.out_noise[at] == pytest.approx(expected, rel=1e-6)
+
+
+def test_column_rows_cover_every_length_and_a_quiet_short_column_changes_nothing():
+    rows = model.column_rows(channel(), model.Column(1.0, 1e-16, 0.0))
+    assert [pixels for pixels, _ in rows] == list(model.COLUMN_LENGTHS)
+    alone = model.echo_snr_db(channel())
+    assert all(value == pytest.approx(alone, abs=0.01) for _, value in rows)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 12e-15, 5e-15), (2e3, -1e-15, 5e-15),
+                                       (2e3, 12e-15, float("nan")), (2e3, "12f", 5e-15)])
+def test_bad_column_parameters_fail(arguments):
+    with pytest.raises(MeasureError, match="column"):
+        model.Column(*arguments)
+
+
+def test_empty_column_fails():
+    with pytest.raises(MeasureError, match="0 pixels"):
+        model.Column(2e3, 12e-15, 5e-15).capacitance(0)
