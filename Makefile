@@ -5,8 +5,11 @@
 PYTHON  ?= python3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    = loirx_sw1 loirx_lshift loirx_lna loirx_sw2 loirx_buf
+PIXEL    = loirx_pgate loirx_sel loirx_pctl
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
+PIXEL_NETLISTS = $(PIXEL:%=build/xschem/%.spice)
 SEQ_VVP  = build/seq/loirx_seq.vvp
+COL_SEQ_VVP = build/seq/loirx_col_seq.vvp
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  = $(CELLS:%=layout/%.tcl) layout/loirx_rx.tcl
 
@@ -19,7 +22,7 @@ all: netlists rtl layout build/lvs/loirx_rx.spice
 # ------------------------------------------------------------------------------
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder.
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(PIXEL_NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -56,9 +59,13 @@ build/lvs/loirx_rx.spice: spice/loirx_rx.spice $(NETLISTS)
 #  Sequencer for d_cosim
 # ------------------------------------------------------------------------------
 
-rtl: $(SEQ_VVP)
+rtl: $(SEQ_VVP) $(COL_SEQ_VVP)
 
 $(SEQ_VVP): rtl/loirx_seq.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -o $@ $<
+
+$(COL_SEQ_VVP): rtl/loirx_col_seq.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ $<
 
