@@ -86,6 +86,12 @@ datasheet: all
 	    --config signoff/loirx.limits.toml signoff/loirx.toml \
 	    --run "signoff run signoff/loirx.toml --only spec"
 	$(PYTHON_EXE) loirx/layout_png.py build/layout/loirx_rx.gds doc/loirx_rx.png
+	-signoff run signoff/loirx_col.toml --only spec
+	$(PYTHON) -m loirx.results build/signoff/loirx_col/spec/values.csv doc/col_results.rst \
+	    --config signoff/loirx_col.toml --run "signoff run signoff/loirx_col.toml --only spec"
+	$(PYTHON) -m loirx.column build/signoff/loirx/spec/model/ss_hot/model_parameters.json \
+	    build/signoff/loirx_col/spec/col_ac/ss_hot/run.log --corner ss_hot \
+	    --table doc/column.rst --plot doc/column.png
 
 # ------------------------------------------------------------------------------
 #  Corner crossings, outside CI
