@@ -1,0 +1,230 @@
+# -----------------------------------------------------------------------------
+#  col_echo.py    Echo, isolation and two-frame figures of the column
+# -----------------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from loirx import measure
+
+# Frame timing
+BURST_FREQUENCY = 2.4e6
+BURST_PERIODS   = 4
+CLOCK_PERIOD    = 1 / 19.2e6
+ECHO_DELAY      = 5.84e-6
+RECOVERY_CHECK  = 2.5e-6
+REFERENCE_SPAN  = 0.3e-6
+BURST_SPAN      = BURST_PERIODS / BURST_FREQUENCY
+
+# Wake of the selected LNA
+# Its trip point is read with SW2 still closed, over the cycles before SW2
+# opens at cycle 70 of the burst, where the series switch's step has died.
+WAKE_BAND        = 10e-3
+TRIP_FROM_CYCLES = 64
+TRIP_TO_CYCLES   = 69
+
+# Isolation bench windows, as set in its deck
+NEIGHBOUR_ECHO = 1.0e-6
+SELECTED_ECHO  = 3.5e-6
+
+# Traces
+TX          = "v(tx)"
+OUT         = "v(out)"
+ROW_SELECT  = "v(row_sel0)"
+LNA_OUT     = "v(xcol.xpx0.lna_out)"
+OUT_RINGING = "v(out_ring)"
+OUT_QUIET   = "v(out_quiet)"
+NEIGHBOURS  = tuple(f"v(vs{k})" for k in range(1, 8))
+
+
+def source(pixel):
+    return f"v(vs{pixel})"
+
+
+def require(traces, names):
+    for name in names:
+        if name not in traces:
+            raise measure.MeasureError(f"trace {name} is missing")
+
+
+def burst_starts(time, tx, level):
+    """Rising tx edges that open a burst, after a gap of at least 2 us."""
+    above = tx > level
+    edges = np.nonzero(~above[:-1] & above[1:])[0]
+    if edges.size == 0:
+        raise measure.MeasureError(f"no rising crossing of {level:g} on tx")
+    fraction = (level - tx[edges]) / (tx[edges + 1] - tx[edges])
+    crossings = time[edges] + fraction * (time[edges + 1] - time[edges])
+    opening = np.concatenate([[True], np.diff(crossings) > 2e-6])
+    return crossings[opening]
+
+
+# Frame figures
+
+def frame(time, vs, out, burst_start):
+    """Gain and recovery of one frame, as the channel's echo figures."""
+    burst_end = burst_start + BURST_SPAN
+    echo_start = burst_start + ECHO_DELAY
+    echo_stop = echo_start + BURST_SPAN
+
+    # The LNA inverts, the follower does not.
+    gain, delay = measure.echo_gain_db(
+        time, vs, out, BURST_FREQUENCY, echo_start, echo_stop, inverting=True)
+
+    # Recovery at the worst phase of the ring
+    check = burst_end + RECOVERY_CHECK
+    reference = (echo_start - REFERENCE_SPAN, echo_start)
+    worst, offset, ring = measure.recovery_mv(
+        time, out, BURST_FREQUENCY, check, *reference)
+    return {
+        "gain_db":            gain,
+        "delay_ns":           delay * 1e9,
+        "recovery_mv":        worst,
+        "recovery_offset_mv": offset,
+        "recovery_ring_mv":   ring,
+    }
+
+
+def wake(time, select, lna_out, burst_start, level):
+    """Settling of the selected LNA from its row select to the burst.
+
+    Returns (settle time from the select edge, margin to the burst start),
+    both in s. The margin is negative where lna_out is still outside the
+    band when the burst starts.
+    """
+    selected = measure.first_crossing(time, select, level)
+    if selected >= burst_start:
+        raise measure.MeasureError("the row is selected after the burst starts")
+    trip_window = (burst_start + TRIP_FROM_CYCLES * CLOCK_PERIOD,
+                   burst_start + TRIP_TO_CYCLES * CLOCK_PERIOD)
+    trip = measure.mean_over(time, lna_out, *trip_window)
+    error = np.abs(lna_out - trip)
+
+    if np.interp(burst_start, time, error) > WAKE_BAND:
+        later = np.nonzero((time > burst_start) & (time < trip_window[0])
+                           & (error <= WAKE_BAND))[0]
+        if later.size == 0:
+            raise measure.MeasureError("lna_out never reaches its trip point")
+        settled = time[later[0]]
+    else:
+        outside = np.nonzero((time >= selected) & (time <= burst_start)
+                             & (error > WAKE_BAND))[0]
+        settled = selected if outside.size == 0 else time[min(outside[-1] + 1, time.size - 1)]
+    return settled - selected, burst_start - settled
+
+
+def echo_figures(traces, level):
+    """Figures of the column's pulse-echo frame on pixel 0."""
+    require(traces, (TX, ROW_SELECT, source(0), OUT, LNA_OUT))
+    time = traces["time"]
+    burst_start = burst_starts(time, traces[TX], level)[0]
+    result = frame(time, traces[source(0)], traces[OUT], burst_start)
+    settle, margin = wake(
+        time, traces[ROW_SELECT], traces[LNA_OUT], burst_start, level)
+    result["wake_settle_ns"] = settle * 1e9
+    result["wake_margin_ns"] = margin * 1e9
+    return result
+
+
+def frames_figures(traces, level, pixels=(0, 3)):
+    """Two frames in a row, the second on another pixel."""
+    first, second = pixels
+    require(traces, (TX, OUT, source(first), source(second)))
+    time = traces["time"]
+    starts = burst_starts(time, traces[TX], level)
+    if starts.size != 2:
+        raise measure.MeasureError(f"{starts.size} bursts where two are expected")
+
+    one = frame(time, traces[source(first)], traces[OUT], starts[0])
+    two = frame(time, traces[source(second)], traces[OUT], starts[1])
+    result = {f"first_{name}": value for name, value in one.items()}
+    result.update(two)
+    result["gain_step_db"] = two["gain_db"] - one["gain_db"]
+    result["recovery_step_mv"] = two["recovery_mv"] - one["recovery_mv"]
+    return result
+
+
+def isolation_figures(traces):
+    """Output from the ringing neighbours against the selected pixel's gain.
+
+    The deck holds two equal columns, and only one has ringing neighbours,
+    so their difference is the neighbours' part of the output alone.
+    """
+    require(traces, (source(0), OUT_RINGING, OUT_QUIET) + NEIGHBOURS)
+    time = traces["time"]
+
+    gain, _ = measure.echo_gain_db(
+        time, traces[source(0)], traces[OUT_RINGING], BURST_FREQUENCY,
+        SELECTED_ECHO, SELECTED_ECHO + BURST_SPAN, inverting=True)
+
+    # The quietest neighbour's source sets the reference
+    window = (NEIGHBOUR_ECHO, NEIGHBOUR_ECHO + BURST_SPAN)
+    amplitudes = [measure.fit_tone(time, traces[name], BURST_FREQUENCY, *window)[0]
+                  for name in NEIGHBOURS]
+    neighbour = min(amplitudes)
+    if neighbour <= 0:
+        raise measure.MeasureError("no tone at the neighbours' sources")
+
+    leak = traces[OUT_RINGING] - traces[OUT_QUIET]
+    leaked, _, _, _ = measure.fit_tone(time, leak, BURST_FREQUENCY, *window)
+    # A leak below the fit's resolution would give an infinite figure
+    leaked = max(leaked, 1e-12)
+    crosstalk = 20 * math.log10(leaked / neighbour)
+    return {
+        "gain_db":      gain,
+        "crosstalk_db": crosstalk,
+        "leak_uv":      leaked * 1e6,
+        "neighbour_uv": neighbour * 1e6,
+        "isolation_db": gain - crosstalk,
+    }
+
+
+# CPU time from the run's log
+
+def transient_seconds(path):
+    """ngspice's 'Transient analysis time' line, from rusage trantime."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if line.startswith("Transient analysis time")]
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) != 1:
+        raise measure.MeasureError(f"{path}: {len(lines)} transient time lines")
+    try:
+        return float(lines[0].split("=")[1])
+    except (IndexError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: unparsed time line") from error
+
+
+BENCHES = {
+    "echo":      ("col_echo.txt", lambda traces, level: echo_figures(traces, level)),
+    "frames":    ("col_frames.txt", lambda traces, level: frames_figures(traces, level)),
+    "isolation": ("col_isolation.txt", lambda traces, level: isolation_figures(traces)),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the column's transient benches")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("traces", nargs="?")
+    parser.add_argument("--log", help="ngspice log with the transient's CPU time")
+    parser.add_argument("--tx-level", type=float, default=0.9,
+                        help="threshold on v(tx) and v(row_sel0), V")
+    args = parser.parse_args(argv)
+    default, compute = BENCHES[args.bench]
+    path = args.traces or measure.run_folder_file(default)
+    log = args.log or measure.run_folder_file("run.log")
+
+    def everything():
+        result = compute(measure.read_traces(path), args.tx_level)
+        result["transient_cpu_s"] = transient_seconds(log)
+        return result
+
+    return measure.print_figures(f"col_{args.bench}", everything)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
