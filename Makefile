@@ -118,6 +118,7 @@ test:
 check: all test
 	signoff run signoff/loirx.toml
 	signoff run signoff/loirx_rx.toml
+	signoff run signoff/loirx_col.toml
 
 clean:
 	rm -rf build

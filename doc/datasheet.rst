@@ -583,21 +583,151 @@ The worst paths are the four-cut via2 of SW1's ground drop and the four-cut via3
 
 .. image:: loirx_rx.png
 
-7 Sequencer
+7 Column
+========
+
+The column ``loirx_col`` puts eight pixels on one column line ``col``, read by one ``loirx_buf`` follower at its foot into the 1 pF sampling load. A pixel ``loirx_px`` is the channel without its follower, with three more leaves: a pfet_01v8_hvt power gate of 400/0.15 um between vdd and its LNA (``loirx_pgate``), a transmission gate of 1.2/0.15 and 2.4/0.15 um from ``lna_out`` to ``col`` (``loirx_sel``), and the gating of the frame by the pixel's row select (``loirx_pctl``). Only the selected pixel's LNA draws current. A pixel that is not selected has its shunt on, its series switch off, SW2 closed, its LNA unpowered and its select open, whatever the frame signals do. The column is simulated from its leaf schematics, with an estimated wire load on ``col`` of 71 ohm and 6.4 fF for each 80 um pixel pitch of metal2. It is not drawn.
+
+.. code-block:: text
+
+     row_sel[k] --[loirx_pctl]-- shunt, series, reset, sleep, select of pixel k
+     pixel k:  inner_k -[SW1]- lna_in -[LNA, power gate]- lna_out -[select]-+
+                                                                            col --[loirx_buf]-- out -- 1 pF
+     loirx_col_seq: clk rst_n start row[2:0] -> tx shunt_on series_on reset_on row_sel[7:0]
+
+The column has the pins below. The frame signals are shared by every pixel, and ``row_sel`` is one-hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vddhv, vss
+     - supply
+     - as the channel's
+   * - inner0 to inner7
+     - analog
+     - the PMUTs' inner electrodes, pixel 0 at the far end of ``col``
+   * - out
+     - analog
+     - buffered output into the 1 pF sampling load
+   * - row_sel0 to row_sel7
+     - input
+     - pixel selected, 1.8 V, one-hot
+   * - shunt_on, series_on, reset_on
+     - input
+     - the frame's switch controls, shared
+
+The column sequencer ``loirx_col_seq`` samples a 3-bit row address ``row`` with an accepted ``start`` and raises that row's select at once. After a wake interval of 16 cycles (833 ns), in which the selected LNA powers up with SW2 closed, the burst begins, and every later event falls on the cycle of the channel's frame in section 3. The select falls one cycle after the shunt closes at the frame's end, so it changes only while the frame signals are in the safe state. A ``start`` during a frame and its address are ignored, and reset gives the safe state with no row selected.
+
+The table gives the column's rows, the project's own, from ``signoff run signoff/loirx_col.toml`` on 2026-12-22 with the selected pixel at the far end of ``col``. Every figure is from the schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Bench
+   * - Far pixel's noise, 1.9 to 2.9 MHz, referred to its PMUT source
+     - at most 8 uVrms
+     - 6.83 uVrms
+     - ss_hot
+     - ``col_noise``
+   * - Far pixel's gain at 2.4 MHz
+     - at least 18 dB
+     - 19.80 dB
+     - ff_hot
+     - ``col_ac``
+   * - Far pixel's echo gain, whole column with its sequencer
+     - at least 18 dB
+     - 19.74 dB
+     - ff_hot
+     - ``col_echo``
+   * - Recovery 2.5 us after the burst, worst phase of the ring
+     - at most 5 mV
+     - 3.66 mV
+     - sf_cold
+     - ``col_echo``
+   * - LNA gate during the burst, VDD minus the highest and the lowest
+     - at least -0.2 V
+     - 0.87 and 0.63 V
+     - fs_cold, sf_cold
+     - ``col_echo``
+   * - Reset loop's phase margin with ``col``, worse of both states
+     - at least 45 deg
+     - 65.6 deg
+     - sf_cold
+     - ``col_loop``
+   * - Select pole with ``col``
+     - at least 20 MHz
+     - 44.5 MHz
+     - fs_cold
+     - ``col_ac``
+   * - Isolation from the seven ringing pixels not selected
+     - at least 60 dB
+     - 164 dB
+     - tt
+     - ``col_isolation``
+   * - Power, one pixel selected
+     - at most 0.9 mW
+     - 0.788 mW
+     - tt
+     - ``col_power``
+   * - Standby power of one pixel
+     - at most 1 uW
+     - 0.503 uW
+     - ff_hot
+     - ``col_power``
+   * - Second frame's gain less the first's, pixel 3 after pixel 0
+     - within 0.2 dB
+     - 0.00007 dB
+     - tt
+     - ``col_frames``
+   * - Second frame's recovery
+     - at most 5 mV
+     - 3.33 mV
+     - tt
+     - ``col_frames``
+   * - Column sequencer testbench, reset test and flow
+     - 0 failures of 59,988 checks, 0 unknowns, 0 violations
+     - 0, 0, 0, with 39.2 ns setup and 0.234 ns hold slack
+     - slow, fast
+     - Icarus, OpenROAD
+
+Every row at every corner is in the next table, generated from the values of the same run.
+
+.. include:: col_results.rst
+
+The selected LNA reaches its trip point within 10 mV in 1.9 to 3.5 ns after its select rises, so the 16-cycle wake leaves about 830 ns of margin at every corner. The isolation figure is the simulator's floor, since a planted 1 fF from a neighbour's source to ``out`` read 110.5 dB in a copy of the bench, and it leaves out coupling through the shared rails and the substrate. The pulse-echo transient of the eight pixels with their PMUT models and the sequencer takes 31 to 36 s of CPU time on one thread.
+
+The model takes the column from the ``col_ac`` bench at ss_hot: the select's 7.46 kohm and the 164 MHz pole that it makes with ``col`` give 130 fF for the eight pixels, 16.2 fF each. The selected pixel's SNR at 67 Pa stays at 26.6 dB up to 128 pixels, about 0.1 dB under the single channel's from the select's own noise, while the gain falls by 0.2 dB at 128 pixels. The model leaves out the load that the column puts on the LNA's output through the select.
+
+.. image:: column.png
+
+.. include:: column.rst
+
+8 Sequencer
 ===========
 
 The sequencer's self-checking testbench runs ten frames against a reference model of the frame table, with reset, back-to-back frames, ``start`` held high, ``start`` during a frame and reset mid-frame, and makes 14,732 checks with no failure. The reset test finds no unknown output after reset. The kit's stock OpenROAD flow on sky130hd routes it with no violation, with 39.4 ns of setup slack and 0.295 ns of hold slack over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate.
 
-8 Runs made and not made
+9 Runs made and not made
 ========================
 
 The list below says which runs stand behind this datasheet.
 
-- Run by CI on every landing, whose own figures are in its log and not on this page: every row above at every corner of the specification on the extracted core, the supply, range and rail rows, the six mismatch samples of the recovery row at tt, the core's DRC and LVS, the core's three margin rows at every corner, the sequencer's testbench, reset test and flow, and four planted faults in five entries, each caught (a 2 x 2 um MIM by the gain row, exchanged level-shifter outputs by the echo row and by the start-up row's safe-state check, exchanged SW1 gates in the core's wiring by the core's LVS, and overlapping shunt and series switches by the sequencer's testbench).
+- Run by CI on every landing, whose own figures are in its log and not on this page: every row above at every corner of the specification on the extracted core, the supply, range and rail rows, every row of the column on its schematics with its sequencer's benches and flow and its planted two-rows fault, the six mismatch samples of the recovery row at tt, the core's DRC and LVS, the core's three margin rows at every corner, the sequencer's testbench, reset test and flow, and four planted faults in five entries, each caught (a 2 x 2 um MIM by the gain row, exchanged level-shifter outputs by the echo row and by the start-up row's safe-state check, exchanged SW1 gates in the core's wiring by the core's LVS, and overlapping shunt and series switches by the sequencer's testbench).
 - Made once outside CI: each block's bench at six crossings of the corner ranges (``make crossings``, ``doc/crossings.rst``). Every row holds there but power, which the specification bounds at tt alone. The lowest gain is 18.49 dB, at ff, 85 C with res and cap high, the highest noise 7.06 uVrms at ss, 85 C with res and cap low, and the largest recovery 3.82 mV at sf, -20 C with res and cap low.
-- Not made: mismatch beyond the six samples at tt, mismatch at the other corners, extraction with wire resistance, periodic noise (ngspice has none, and the receive state is static), the PMUT's thermal noise in the signed SNR row (it is in the plots above), antenna checks of the core, and periodic supply rejection (the ``psr`` bench is small-signal).
+- Not made: a drawn and extracted column, mismatch in the column, mismatch beyond the six samples at tt, mismatch at the other corners, extraction with wire resistance, periodic noise (ngspice has none, and the receive state is static), the PMUT's thermal noise in the signed SNR row (it is in the plots above), antenna checks of the core, and periodic supply rejection (the ``psr`` bench is small-signal).
 
-9 Limitations
-=============
+10 Limitations
+==============
 
 The noise row keeps 0.89 uVrms of margin at ss_hot, where the self-biased LNA runs at its lowest current, and the stretch row of 5 uVrms is out of reach of this topology (the LNA alone gives about 6.4 uVrms there). The model's own integrated noise reads 0.08 to 0.12 dB below the transistor channel's, and the model bench gives only SW1 and SW2 tnoimod 0, not the shifters' devices, so the signed SNR is taken on the transistors' ``.noise``. The recovery figure is about one third offset and two thirds the PMUT's ring at the check, so it scales with the channel's gain and with the PMUT's coupling, which the bench model takes at the upper end of AlN PMUTs. The inner electrode floats down to -0.58 V at fs_cold for the 104 ns between the shunt's release and the series switch closing, which forward-biases SW1's drain junctions by up to 0.58 V at -20 C.
+
+The column is simulated from its leaf schematics with estimated wire loads, not drawn. Its select is sized in a window: 2.30 kohm at sf_cold keeps the reset loop's margin, and 45.1 kohm at fs_cold still puts its pole with ``col`` at 44.5 MHz. At fs_cold that resistance gives the select 12% of the column's noise power (3.14 uV2 at the source, against 2 uV2 budgeted for the select and power gate together at ss_hot, where they give 0.88 uV2), within a total of 5.09 uVrms there.

@@ -101,3 +101,6 @@ Each failure met while designing the channel is kept here with its cause and fix
    * - SNR 0.1 dB optimistic at ss_hot
      - The SNR was built on the model's own noise, which leaves out part of the input network and reads 0.08 to 0.12 dB below the transistors' ``.noise``.
      - The SNR takes the ``.noise`` output spectrum through the band-pass, and the model's noise is printed beside it.
+   * - Column select of 2/4 um at 1.32 kohm at sf_cold, under the reset loop's 2 kohm bound
+     - The select's resistance is lowest at sf_cold, where the trip point leaves both of its devices well on, and the plan's size was taken from fs_cold.
+     - Select narrowed to 1.2/2.4 um: 2.30 kohm at sf_cold and 45.1 kohm at fs_cold, whose pole with ``col`` is 44.5 MHz. The reset loop keeps 65.6 degrees at sf_cold.

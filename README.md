@@ -76,7 +76,42 @@ The drawn core, 68 x 59 um under the 80 um PMUT, is shown below (`make datasheet
 
 The pending list `signoff/pending` holds no row, since every row is met and every part of the specification is built. Design review findings and the runs that cover them are in `doc/design_review.rst`, and design failures met on the way are in `doc/failures.rst`.
 
-## 3 Running
+## 3 Column
+
+`loirx_col` puts eight pixels on one column line `col`, read by one follower at its foot. A pixel `loirx_px` is the channel without its follower, with a pfet_01v8_hvt power gate on its LNA, a 1.2/2.4 um transmission gate from `lna_out` to `col`, and gating logic that holds a pixel that is not selected in the safe state with its LNA unpowered and its select open. Only the selected pixel draws the LNA's current. The column sequencer `loirx_col_seq` samples a row address with `start`, drives a one-hot `row_sel` that changes only in the safe state, and begins the burst after a wake interval of 16 cycles.
+
+```
+  row_sel[k] --[loirx_pctl]-- shunt, series, reset, sleep, select of pixel k
+  pixel k:  inner_k -[SW1]- lna_in -[LNA, power gate]- lna_out -[select]-+
+                                                                         col --[loirx_buf]-- out -- 1 pF
+  loirx_col_seq: clk rst_n start row[2:0] -> tx shunt_on series_on reset_on row_sel[7:0]
+```
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vddhv, vss | supply | as the channel's |
+| inner0 to inner7 | analog | PMUT inner electrodes, pixel 0 at the far end of `col` |
+| out | analog | buffered output into the 1 pF sampling load |
+| row_sel0 to row_sel7 | input | pixel selected, 1.8 V, one-hot |
+| shunt_on, series_on, reset_on | input | the frame's switch controls, shared |
+
+The column's rows are the project's own, in `signoff/loirx_col.toml`, and are simulated on the leaf schematics with an estimated wire load on `col`, since the column is not drawn yet. The figures below come from `signoff run signoff/loirx_col.toml` on 2026-12-22, which ended in SIGNOFF PASS, with the selected pixel at the far end of `col`.
+
+| Row | Limit | tt | sf_cold | fs_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|---|
+| Far pixel's noise (uVrms) | at most 8 | 5.26 | 5.35 | 5.09 | 6.83 | 5.73 | `col_noise` |
+| Far pixel's gain at 2.4 MHz (dB) | at least 18 | 21.38 | 21.98 | 21.49 | 21.43 | 19.80 | `col_ac` |
+| Echo gain, whole column with its sequencer (dB) | at least 18 | 21.39 | 22.00 | 21.44 | 21.40 | 19.74 | `col_echo` |
+| Recovery at the worst phase of the ring (mV) | at most 5 | 3.33 | 3.66 | 3.47 | 3.62 | 2.95 | `col_echo` |
+| Reset loop margin with `col`, both states (deg) | at least 45 | 73.0 | 65.6 | 101.6 | 83.0 | 71.7 | `col_loop` |
+| Isolation from seven ringing pixels (dB) | at least 60 | 164 | 165 | 176 | 179 | 171 | `col_isolation` |
+| Power, one pixel selected (mW) | at most 0.9 | 0.788 | | | | | `col_power` |
+| Standby power of one pixel (uW) | at most 1 | | | | | 0.503 | `col_power` |
+| Second frame's gain less the first's (dB) | within 0.2 | 0.00007 | | | | | `col_frames` |
+
+The column sequencer's testbench makes 59,988 checks with no failure, its reset test finds no unknown output, and the flow routes it with no violation and 39.2 ns of setup and 0.234 ns of hold slack. The planted fault `col_two_rows` (two rows decoded from one address) is caught by the testbench. The pulse-echo transient of the eight pixels takes 31 to 36 s of CPU time on one thread. The datasheet's column section gives the frame, every row at every corner, and the model's SNR against the column's length up to 128 pixels.
+
+## 4 Running
 
 The project needs the sign-off command `signoff`, which runs the benches at the corners of the specification and judges each figure. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every miss is on the pending list. It also needs ngspice 45 with d_cosim and Icarus support, Icarus Verilog, xschem, Magic, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and Python 3 with the packages of `requirements.txt`. `make all` builds the leaf netlists, the sequencer, the layout of the five leaves and the core, and the core's schematic for LVS.
 
@@ -92,20 +127,21 @@ The tests of the measurements:
 make test
 ```
 
-`make check` runs the tests and the sign-off of both configurations. `.ci/run` installs what it uses, builds from source, runs the tests and signs off every configuration in `signoff/`. `make crossings` runs each block's bench at the six corner crossings outside CI and writes `doc/crossings.rst`. `make datasheet` reruns every row and writes the datasheet's tables and plots. `python3 -m loirx.model PARAMETERS.json ... --table T.rst --plot P.png` predicts the SNR against echo pressure and input capacitance from the model bench's parameter files.
+`make check` runs the tests and the sign-off of the three configurations. `.ci/run` installs what it uses, builds from source, runs the tests and signs off every configuration in `signoff/`. `make crossings` runs each block's bench at the six corner crossings outside CI and writes `doc/crossings.rst`. `make datasheet` reruns every row and writes the datasheet's tables and plots. `python3 -m loirx.model PARAMETERS.json ... --table T.rst --plot P.png` predicts the SNR against echo pressure and input capacitance from the model bench's parameter files.
 
-## 4 Files
+## 5 Files
 
 | Path | Holds |
 |---|---|
-| xschem/ | leaf schematics and symbols: loirx_sw1, loirx_lshift, loirx_lna, loirx_sw2, loirx_buf |
+| xschem/ | leaf schematics and symbols: loirx_sw1, loirx_lshift, loirx_lna, loirx_sw2, loirx_buf, and the pixel's loirx_pgate, loirx_sel, loirx_pctl |
 | spice/loirx_rx.spice | the channel of leaves, the core's schematic |
+| spice/loirx_px.spice, spice/loirx_col.spice | the pixel and the column of eight |
 | layout/ | Magic scripts, one for each leaf and one that places and wires the core |
-| rtl/loirx_seq.sv | the T/R sequencer |
+| rtl/loirx_seq.sv, rtl/loirx_col_seq.sv | the T/R sequencer and the column sequencer |
 | tb/ | the sequencer's self-checking testbench and reset test |
 | flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
 | benches/ | ngspice decks, the PMUT bench model and the crossings configuration |
 | loirx/ | the channel model, Python measurements, the noise and model benches' commands, plots and tables |
 | tests/ | pytest and its cases, and the planted faults (`tests/faults/`) |
-| signoff/ | sign-off configurations of the channel and the core, the locked limits and the pending list |
+| signoff/ | sign-off configurations of the channel, the core and the column, the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, corner crossings, recorded attempts and plots |
