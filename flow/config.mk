@@ -1,16 +1,17 @@
 # ------------------------------------------------------------------------------
-#  config.mk    OpenROAD flow settings for the sequencer
+#  config.mk    OpenROAD flow settings for both sequencers
 # ------------------------------------------------------------------------------
 
 SEQ_FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 SEQ_LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+SEQ_DESIGN   ?= loirx_seq
 
 # Design
-export DESIGN_NAME        = loirx_seq
-export DESIGN_NICKNAME    = loirx_seq
+export DESIGN_NAME        = $(SEQ_DESIGN)
+export DESIGN_NICKNAME    = $(SEQ_DESIGN)
 export PLATFORM           = sky130hd
-export VERILOG_FILES      = $(SEQ_FLOW_DIR)/../rtl/loirx_seq.sv
-export SDC_FILE           = $(SEQ_FLOW_DIR)/loirx_seq.sdc
+export VERILOG_FILES      = $(SEQ_FLOW_DIR)/../rtl/$(SEQ_DESIGN).sv
+export SDC_FILE           = $(SEQ_FLOW_DIR)/$(SEQ_DESIGN).sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Slow and fast corners

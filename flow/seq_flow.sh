@@ -5,10 +5,15 @@
 
 set -euo pipefail
 
+# Usage: flow/seq_flow.sh [DESIGN], the channel's loirx_seq or the column's
+# loirx_col_seq. Each has its RTL in rtl/ and its constraints in flow/.
+design=${1:-loirx_seq}
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/flow
-results=$work/results/sky130hd/loirx_seq/base
-logs=$work/logs/sky130hd/loirx_seq/base
+[ -f "$root/rtl/$design.sv" ] && [ -f "$root/flow/$design.sdc" ] \
+    || { echo "seq_flow: no RTL or constraints for $design" >&2; exit 1; }
+work=$root/build/flow/$design
+results=$work/results/sky130hd/$design/base
+logs=$work/logs/sky130hd/$design/base
 lib_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 for tool in make yosys openroad; do
@@ -21,7 +26,7 @@ rm -rf "$work"
 mkdir -p "$work"
 start=$(date +%s)
 if ! make -C "$FLOW_HOME" --no-print-directory \
-        DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
+        DESIGN_CONFIG="$root/flow/config.mk" SEQ_DESIGN="$design" WORK_HOME="$work" NUM_CORES=2 \
         > "$work/flow.log" 2>&1; then
     tail -30 "$work/flow.log" >&2
     echo "seq_flow: flow failed, log in $work/flow.log" >&2
@@ -41,7 +46,7 @@ define_corners slow fast
 read_liberty -corner slow $lib_dir/sky130_fd_sc_hd__ss_100C_1v60.lib
 read_liberty -corner fast $lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib
 read_db $results/6_final.odb
-read_sdc $root/flow/loirx_seq.sdc
+read_sdc $root/flow/$design.sdc
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 puts "setup_slack_ns = [format %.3f [worst_slack -max]]"
