@@ -13,7 +13,7 @@ from loirx import col_echo, measure
 CASES = pathlib.Path(__file__).parent / "cases"
 F = 2.4e6
 PERIOD = 1 / 19.2e6
-LOG = CASES / "col_run.log"
+LOG = CASES / "col_run.txt"
 
 
 def uneven_time(stop, seed=1):
