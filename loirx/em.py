@@ -32,8 +32,9 @@ LIMITS = {
 CUT_LAYERS = ("mcon", "via1", "via2", "via3", "via4")
 
 SCRIPTS = {
-    "lna": os.path.join("layout", "loirx_lna.tcl"),
-    "rx":  os.path.join("layout", "loirx_rx.tcl"),
+    "lna":   os.path.join("layout", "loirx_lna.tcl"),
+    "rx":    os.path.join("layout", "loirx_rx.tcl"),
+    "pgate": os.path.join("layout", "loirx_pgate.tcl"),
 }
 
 # ------------------------------------------------------------------------------
@@ -76,6 +77,11 @@ PATHS = [
     ("vdd drop via3",         "via3", "rx",  ("drop_via_cuts", "drop_via_cuts"), "vdd", 1.0),
     ("vss drop",              "met3", "rx",  ("drop_w",), "vss", 1.0),
     ("vss drop via3",         "via3", "rx",  ("drop_via_cuts", "drop_via_cuts"), "vss", 1.0),
+    # The column's power gate carries its pixel's LNA current, which is taken
+    # from the core's LNA at the same corner. Each of its diffusion columns
+    # serves two of the forty fingers.
+    ("Power gate straps",     "met2", "pgate", ("header_strap_w",), "lna", 1.0),
+    ("Power gate via1, one column", "via1", "pgate", ("header_via_cuts",), "lna", 0.05),
 ]
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,106 @@
+# ------------------------------------------------------------------------------
+#  wiring.tcl    Placement and wiring procedures of the drawn blocks
+# ------------------------------------------------------------------------------
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# ------------------------------------------------------------------------------
+#  Leaves and their pins
+# ------------------------------------------------------------------------------
+
+# A cell's size and pin centres, read from its .mag (5 nm units). Leaves
+# label their pins on metal2, the pixel tile on metal2 to metal4.
+proc read_leaf {leaf} {
+    global pins size
+    set handle [open $leaf.mag]
+    set text [read $handle]
+    close $handle
+    foreach {- x1 y1 x2 y2 name} [regexp -all -inline \
+            {rlabel metal[234] (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\w+)} $text] {
+        set pins($leaf,$name) [list [expr {($x1 + $x2) / 400.0}] \
+                                    [expr {($y1 + $y2) / 400.0}]]
+    }
+    load $leaf -silent
+    select top cell
+    set bounds [box values]
+    set size($leaf) [list [expr {[lindex $bounds 2] / 200.0}] \
+                          [expr {[lindex $bounds 3] / 200.0}]]
+}
+
+# Place a leaf with its lower-left corner at (x, y), mirrored left to right
+# when asked, and keep its placement for pin lookup.
+proc place {leaf name x y {mirror 0}} {
+    global cell placed
+    load $cell -silent
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $leaf
+    identify $name
+    if {$mirror} {
+        sideways
+    }
+    select clear
+    set placed($name) [list $leaf $x $y $mirror]
+}
+
+proc pin {name label} {
+    global placed pins size
+    lassign $placed($name) leaf x y mirror
+    lassign $pins($leaf,$label) px py
+    if {$mirror} {
+        set px [expr {[lindex $size($leaf) 0] - $px}]
+    }
+    return [list [expr {$x + $px}] [expr {$y + $py}]]
+}
+
+# ------------------------------------------------------------------------------
+#  Wiring
+# ------------------------------------------------------------------------------
+
+# Straight run on one layer between two points on a line
+proc run {layer x1 y1 x2 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] \
+                [expr {$x2 + $half}] [expr {$y2 + $half}]
+}
+
+# Path through a list of points, one layer, right angles only
+proc path {layer points {width 0.3}} {
+    for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
+        lassign [lrange $points $i [expr {$i + 3}]] x1 y1 x2 y2
+        run $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+                   [expr {max($x1, $x2)}] [expr {max($y1, $y2)}] $width
+    }
+}
+
+# Square array of cuts x cuts vias centred on (x, y), with its metal pads
+proc via_array {via below above x y cuts} {
+    set half [expr {0.2 * $cuts}]
+    set pad  [expr {$half + 0.1}]
+    rect $below [expr {$x - $pad}]  [expr {$y - $pad}]  [expr {$x + $pad}]  [expr {$y + $pad}]
+    rect $above [expr {$x - $pad}]  [expr {$y - $pad}]  [expr {$x + $pad}]  [expr {$y + $pad}]
+    rect $via   [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via2 {x y {cuts 1}} {
+    via_array via2 metal2 metal3 $x $y $cuts
+}
+
+proc via3 {x y {cuts 1}} {
+    via_array via3 metal3 metal4 $x $y $cuts
+}
+
+proc tag {layer name x y {port 0}} {
+    rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    label $name c $layer
+    if {$port} {
+        port make
+    }
+}
