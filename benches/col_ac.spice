@@ -49,6 +49,9 @@ lhold xcol.xpx0.lna_in hold 1G
 ehold hold trip xcol.xpx0.lna_out 0 1
 vtrip trip 0 dc 0
 
+* Test current for the select's resistance, zero but in one operating point
+itest 0 xcol.col dc 0
+
 .control
 op
 let trip_v = v(xcol.xpx0.lna_in)
@@ -61,8 +64,21 @@ let bias_error_mv = 1e3 * (v(xcol.xpx0.lna_out) - v(xcol.xpx0.lna_in))
 let error_ok = abs(bias_error_mv) le 20
 set held = $&error_ok
 let header_drop_mv = 1e3 * (v(vdd) - v(xcol.xpx0.vdd_lna))
-let r_select_kohm = 1e-3 / (@m.xcol.xpx0.xsel.xmpass_n.msky130_fd_pr__nfet_01v8[gds] + @m.xcol.xpx0.xsel.xmpass_p.msky130_fd_pr__pfet_01v8[gds])
-print trip_v bias_error_mv header_drop_mv r_select_kohm
+let select_drop = v(xcol.col) - v(xcol.xpx0.lna_out)
+set select_drop = $&select_drop
+print trip_v bias_error_mv header_drop_mv
+
+* Select resistance
+* A 10 nA test current into col crosses the select alone, since the
+* follower's gate takes none. Reading it from the drop, not from the
+* devices, keeps the deck free of device names, which the extracted column
+* numbers afresh.
+alter itest dc = 10n
+op
+let r_select_kohm = 1e-3 * (v(xcol.col) - v(xcol.xpx0.lna_out) - $select_drop) / 10n
+print r_select_kohm
+alter itest dc = 0
+op
 
 * The select's pole is read from lna_out to the buffer's gate, so it holds
 * every pixel's open select and the wire.

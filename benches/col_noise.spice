@@ -66,100 +66,19 @@ let error_ok = abs(bias_error_mv) le 20
 set held = $&error_ok
 print trip_v bias_error_mv
 
-* 5 V devices on at zero drain voltage
-* The kit's 5 V models give such a device far too little channel noise, so
-* each gets tnoimod 0, named here since the column is a schematic. Each must
-* be on with under 5 mV across it, or the list is stale and no figure is
-* given.
-let vds_max_mv = 0
-let overdrive_min = 10
-let vds_mv = 1e3 * abs(@m.xcol.xpx0.xsw1.xmseries.msky130_fd_pr__nfet_g5v0d10v5[vds])
-let overdrive = abs(@m.xcol.xpx0.xsw1.xmseries.msky130_fd_pr__nfet_g5v0d10v5[vgs]) - abs(@m.xcol.xpx0.xsw1.xmseries.msky130_fd_pr__nfet_g5v0d10v5[vth])
-if vds_mv gt vds_max_mv
-  let vds_max_mv = vds_mv
-end
-if overdrive lt overdrive_min
-  let overdrive_min = overdrive
-end
-let vds_mv = 1e3 * abs(@m.xcol.xpx0.xls_series.xmdrive_p.msky130_fd_pr__pfet_g5v0d10v5[vds])
-let overdrive = abs(@m.xcol.xpx0.xls_series.xmdrive_p.msky130_fd_pr__pfet_g5v0d10v5[vgs]) - abs(@m.xcol.xpx0.xls_series.xmdrive_p.msky130_fd_pr__pfet_g5v0d10v5[vth])
-if vds_mv gt vds_max_mv
-  let vds_max_mv = vds_mv
-end
-if overdrive lt overdrive_min
-  let overdrive_min = overdrive
-end
-let vds_mv = 1e3 * abs(@m.xcol.xpx0.xls_series.xmpullup_out.msky130_fd_pr__pfet_g5v0d10v5[vds])
-let overdrive = abs(@m.xcol.xpx0.xls_series.xmpullup_out.msky130_fd_pr__pfet_g5v0d10v5[vgs]) - abs(@m.xcol.xpx0.xls_series.xmpullup_out.msky130_fd_pr__pfet_g5v0d10v5[vth])
-if vds_mv gt vds_max_mv
-  let vds_max_mv = vds_mv
-end
-if overdrive lt overdrive_min
-  let overdrive_min = overdrive
-end
-let vds_mv = 1e3 * abs(@m.xcol.xpx0.xls_series.xmpulldown_outb.msky130_fd_pr__nfet_g5v0d10v5[vds])
-let overdrive = abs(@m.xcol.xpx0.xls_series.xmpulldown_outb.msky130_fd_pr__nfet_g5v0d10v5[vgs]) - abs(@m.xcol.xpx0.xls_series.xmpulldown_outb.msky130_fd_pr__nfet_g5v0d10v5[vth])
-if vds_mv gt vds_max_mv
-  let vds_max_mv = vds_mv
-end
-if overdrive lt overdrive_min
-  let overdrive_min = overdrive
-end
-let vds_mv = 1e3 * abs(@m.xcol.xpx0.xls_shunt.xmdrive_n.msky130_fd_pr__nfet_g5v0d10v5[vds])
-let overdrive = abs(@m.xcol.xpx0.xls_shunt.xmdrive_n.msky130_fd_pr__nfet_g5v0d10v5[vgs]) - abs(@m.xcol.xpx0.xls_shunt.xmdrive_n.msky130_fd_pr__nfet_g5v0d10v5[vth])
-if vds_mv gt vds_max_mv
-  let vds_max_mv = vds_mv
-end
-if overdrive lt overdrive_min
-  let overdrive_min = overdrive
-end
-let vds_mv = 1e3 * abs(@m.xcol.xpx0.xls_shunt.xmpullup_outb.msky130_fd_pr__pfet_g5v0d10v5[vds])
-let overdrive = abs(@m.xcol.xpx0.xls_shunt.xmpullup_outb.msky130_fd_pr__pfet_g5v0d10v5[vgs]) - abs(@m.xcol.xpx0.xls_shunt.xmpullup_outb.msky130_fd_pr__pfet_g5v0d10v5[vth])
-if vds_mv gt vds_max_mv
-  let vds_max_mv = vds_mv
-end
-if overdrive lt overdrive_min
-  let overdrive_min = overdrive
-end
-let vds_mv = 1e3 * abs(@m.xcol.xpx0.xls_shunt.xmpulldown_out.msky130_fd_pr__nfet_g5v0d10v5[vds])
-let overdrive = abs(@m.xcol.xpx0.xls_shunt.xmpulldown_out.msky130_fd_pr__nfet_g5v0d10v5[vgs]) - abs(@m.xcol.xpx0.xls_shunt.xmpulldown_out.msky130_fd_pr__nfet_g5v0d10v5[vth])
-if vds_mv gt vds_max_mv
-  let vds_max_mv = vds_mv
-end
-if overdrive lt overdrive_min
-  let overdrive_min = overdrive
-end
-let devices_ok = vds_max_mv lt 5 & overdrive_min gt 0.3
-set quiet = $&devices_ok
-print vds_max_mv overdrive_min
-let r_sw1_ohm = 1 / @m.xcol.xpx0.xsw1.xmseries.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let sw1_4ktr_nv = 1e9 * sqrt(4 * 1.380649e-23 * v(kelvin) * r_sw1_ohm)
-let r_select_ohm = 1 / (@m.xcol.xpx0.xsel.xmpass_n.msky130_fd_pr__nfet_01v8[gds] + @m.xcol.xpx0.xsel.xmpass_p.msky130_fd_pr__pfet_01v8[gds])
-let r_header_ohm = 1 / @m.xcol.xpx0.xpgate.xmheader.msky130_fd_pr__pfet_01v8_hvt[gds]
-print r_sw1_ohm sw1_4ktr_nv r_select_ohm r_header_ohm
-altermod m.xcol.xpx0.xsw1.xmseries.msky130_fd_pr__nfet_g5v0d10v5 tnoimod = 0
-altermod m.xcol.xpx0.xls_series.xmdrive_p.msky130_fd_pr__pfet_g5v0d10v5 tnoimod = 0
-altermod m.xcol.xpx0.xls_series.xmpullup_out.msky130_fd_pr__pfet_g5v0d10v5 tnoimod = 0
-altermod m.xcol.xpx0.xls_series.xmpulldown_outb.msky130_fd_pr__nfet_g5v0d10v5 tnoimod = 0
-altermod m.xcol.xpx0.xls_shunt.xmdrive_n.msky130_fd_pr__nfet_g5v0d10v5 tnoimod = 0
-altermod m.xcol.xpx0.xls_shunt.xmpullup_outb.msky130_fd_pr__pfet_g5v0d10v5 tnoimod = 0
-altermod m.xcol.xpx0.xls_shunt.xmpulldown_out.msky130_fd_pr__nfet_g5v0d10v5 tnoimod = 0
-altermod m.xcol.xpx0.xsw2.xmgate_n.msky130_fd_pr__nfet_01v8 tnoimod = 0
-altermod m.xcol.xpx0.xsw2.xmgate_p.msky130_fd_pr__pfet_01v8_lvt tnoimod = 0
+* Switch noise models
+* The command that runs this deck puts SW1's on resistance and its 4kTR here,
+* and gives SW2 and every 5 V device on at zero drain voltage tnoimod 0,
+* since the kit's 5 V models give such a device far too little channel noise.
 
 * One summary point gives each device's integrated share.
 noise v(out) vsrc lin 201 1.9meg 2.9meg 1
 let vn_uvrms = 1e6 * inoise_total
-let select_uv2 = 1e12 * ("inoise_total.m.xcol.xpx0.xsel.xmpass_n.msky130_fd_pr__nfet_01v8" ^ 2 + "inoise_total.m.xcol.xpx0.xsel.xmpass_p.msky130_fd_pr__pfet_01v8" ^ 2)
-let header_uv2 = 1e12 * "inoise_total.m.xcol.xpx0.xpgate.xmheader.msky130_fd_pr__pfet_01v8_hvt" ^ 2
-let additions_uv2 = select_uv2 + header_uv2
-let share_select_pct = 100 * select_uv2 / vn_uvrms ^ 2
-let share_header_pct = 100 * header_uv2 / vn_uvrms ^ 2
 print all > noise_devices.txt
-if $held & $quiet
-  print vn_uvrms select_uv2 header_uv2 additions_uv2 share_select_pct share_header_pct
+if $held
+  print vn_uvrms
 else
-  echo "bias error over 20 mV or a 5 V device off its state, so no noise figure"
+  echo "bias error over 20 mV, so no noise figure"
 end
 .endc
 .end

@@ -6,6 +6,9 @@
 .include $ROOT/spice/loirx_col.spice
 .include $ROOT/benches/pmut.spice
 
+* Leaf schematic of the stand-alone buffer, since only the column is listed
+.include $ROOT/build/xschem/loirx_buf.spice
+
 * PMUT electrodes and idle pulser of every pixel
 * Pixel 0 takes the source, the other pixels' sources are quiet.
 .subckt col_electrodes vs inner0 inner1 inner2 inner3 inner4 inner5 inner6 inner7 vss

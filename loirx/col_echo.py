@@ -4,6 +4,7 @@
 
 import argparse
 import math
+import re
 import sys
 
 import numpy as np
@@ -42,6 +43,21 @@ NEIGHBOURS  = tuple(f"v(vs{k})" for k in range(1, 8))
 
 def source(pixel):
     return f"v(vs{pixel})"
+
+
+def schematic_names(traces):
+    """Traces under the schematic's names.
+
+    Once the extracted column is simulated, a pixel's nodes are flat
+    (xcol.xpx0_lna_out), while the figures name them by hierarchy.
+    """
+    renamed = {}
+    for name, value in traces.items():
+        schematic = re.sub(r"(xcol\.xpx\d+)_", r"\1.", name)
+        if schematic in renamed and schematic != name:
+            raise measure.MeasureError(f"traces {name} and {schematic} are both present")
+        renamed[schematic] = value
+    return renamed
 
 
 def require(traces, names):
@@ -219,7 +235,7 @@ def main(argv=None):
     log = args.log or measure.run_folder_file("run.log")
 
     def everything():
-        result = compute(measure.read_traces(path), args.tx_level)
+        result = compute(schematic_names(measure.read_traces(path)), args.tx_level)
         result["transient_cpu_s"] = transient_seconds(log)
         return result
 

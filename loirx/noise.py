@@ -15,6 +15,7 @@ device's integrated share, which is summed by the net that it serves.
 """
 
 import os
+import re
 import subprocess
 import sys
 
@@ -24,6 +25,42 @@ from loirx.measure import MeasureError
 CHANNEL    = "loirx_rx"
 CHANNEL_FILE = os.path.join("spice", "loirx_rx.spice")
 INSTANCE   = "xrx"
+
+
+class Scope:
+    """The cell that a noise deck simulates and its selected channel's nets.
+
+    Nets are mapped to the channel's own names (inner, lna_in, ser_g...), so
+    the searches below work on the single channel and on the column's
+    selected pixel alike. A pixel's nets are 'xpx0.lna_in' in the schematic
+    and 'xpx0_lna_in' in the flat extraction, so dots are read as underscores.
+    """
+
+    def __init__(self, cell, instance, files, deck, nets, probes=()):
+        self.cell = cell
+        self.instance = instance
+        self.files = files
+        self.deck = deck
+        self.nets = nets
+        self.probes = probes
+
+    def role(self, net):
+        net = net.replace(".", "_")
+        return self.nets.get(net, net)
+
+
+PIXEL_NETS = ("lna_in", "lna_out", "ser_g", "ser_gb", "shu_g", "shu_gb", "vdd_lna")
+CHANNEL_SCOPE = Scope(CHANNEL, INSTANCE, [CHANNEL_FILE], os.path.join("benches", "noise.spice"), {})
+
+# The column's far pixel, pixel 0, is the selected one. Its probes in the
+# deck name the schematic's hierarchy and take the flat name once the
+# extracted column is listed.
+COLUMN_SCOPE = Scope(
+    "loirx_col", "xcol",
+    [os.path.join("spice", "loirx_px.spice"), os.path.join("spice", "loirx_col.spice")],
+    os.path.join("benches", "col_noise.spice"),
+    {"inner0": "inner", **{f"xpx0_{net}": net for net in PIXEL_NETS}},
+    probes=(("xcol.xpx0.", "xcol.xpx0_"),))
 SWITCHED   = ("inner", "lna_in")
 SWITCHES   = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__nfet_01v8",
               "sky130_fd_pr__pfet_01v8_lvt")
@@ -33,16 +70,17 @@ MARKER     = "* Switch noise models"
 LISTING    = "noise_devices.txt"
 
 
-def switch_devices(text, instance=INSTANCE):
+def switch_devices(text, instance=None, scope=CHANNEL_SCOPE):
     """Instance paths of the switches, and of SW1's series fingers."""
-    devices = netlist.flatten(netlist.read_subcircuits(text), CHANNEL)
+    instance = instance or scope.instance
+    devices = netlist.flatten(netlist.read_subcircuits(text), scope.cell)
     switches, series = [], []
     for path, cell, nodes in devices:
         if cell not in SWITCHES:
             continue
         if len(nodes) != 4:
             raise MeasureError(f"{path} ({cell}) has {len(nodes)} nodes, not 4")
-        drain, _, source, _ = nodes
+        drain, _, source, _ = [scope.role(node) for node in nodes]
         if drain not in SWITCHED and source not in SWITCHED:
             continue
         name = f"m.{instance}.{path}.m{cell}"
@@ -79,21 +117,24 @@ GROUPS = (
     ("lna",        lambda ends, gate: gate == "lna_in"),
     ("ser_g",      lambda ends, gate: bool(ends & {"ser_g", "ser_gb"})),
     ("shu_g",      lambda ends, gate: bool(ends & {"shu_g", "shu_gb"})),
+    ("select",     lambda ends, gate: "col" in ends),
+    ("power_gate", lambda ends, gate: ends == {"vdd", "vdd_lna"}),
 )
 OP_MARK = "op_state"
 STATE   = ("vds", "vgs", "vth")
 
 
-def high_voltage_devices(text, instance=INSTANCE):
+def high_voltage_devices(text, instance=None, scope=CHANNEL_SCOPE):
     """Every 5 V device as (name, drain, gate, source)."""
-    devices = netlist.flatten(netlist.read_subcircuits(text), CHANNEL)
+    instance = instance or scope.instance
+    devices = netlist.flatten(netlist.read_subcircuits(text), scope.cell)
     found = []
     for path, cell, nodes in devices:
         if cell not in HIGH_VOLTAGE:
             continue
         if len(nodes) != 4:
             raise MeasureError(f"{path} ({cell}) has {len(nodes)} nodes, not 4")
-        drain, gate, source, _ = nodes
+        drain, gate, source, _ = [scope.role(node) for node in nodes]
         found.append((f"m.{instance}.{path}.m{cell}", drain, gate, source))
     return found
 
@@ -150,14 +191,15 @@ def on_at_zero_drain(devices, states):
     return chosen
 
 
-def device_groups(text, instance=INSTANCE):
+def device_groups(text, instance=None, scope=CHANNEL_SCOPE):
     """Each transistor's noise group by name, from the nets it touches."""
-    devices = netlist.flatten(netlist.read_subcircuits(text), CHANNEL)
+    instance = instance or scope.instance
+    devices = netlist.flatten(netlist.read_subcircuits(text), scope.cell)
     groups = {}
     for path, cell, nodes in devices:
         if len(nodes) != 4:
             continue
-        drain, gate, source, _ = nodes
+        drain, gate, source, _ = [scope.role(node) for node in nodes]
         ends = {drain, source}
         name = f"m.{instance}.{path}.m{cell}"
         groups[name] = next((group for group, test in GROUPS if test(ends, gate)), "other")
@@ -200,24 +242,30 @@ def control_lines(altered, series):
     return lines + alter_lines(altered)
 
 
-def channel_netlist(cells):
-    """The netlist's text, with the channel file added until the core is listed."""
+def channel_netlist(cells, scope=CHANNEL_SCOPE):
+    """The netlist's text, with the cell's files added until it is listed."""
     with open(cells) as handle:
         text = handle.read()
-    listed = CHANNEL in netlist.read_subcircuits(text)
+    listed = scope.cell in netlist.read_subcircuits(text)
     if not listed:
-        with open(CHANNEL_FILE) as handle:
-            text += "\n" + handle.read()
+        for path in scope.files:
+            with open(path) as handle:
+                text += "\n" + handle.read()
     return text, listed
 
 
-def write_deck(header, cells, template, inserted_lines, listed, deck_name=DECK):
+def write_deck(header, cells, template, inserted_lines, listed, deck_name=DECK,
+               scope=CHANNEL_SCOPE):
     body = []
     inserted = False
     for line in template.splitlines():
         if listed and line.strip().lower().startswith(".include $root/spice/"):
             continue
-        body.append(line.replace("$ROOT", os.getcwd()))
+        line = line.replace("$ROOT", os.getcwd())
+        if listed:
+            for schematic, flat in scope.probes:
+                line = line.replace(schematic, flat)
+        body.append(line)
         if line.strip() == MARKER:
             body += inserted_lines
             inserted = True
@@ -227,7 +275,12 @@ def write_deck(header, cells, template, inserted_lines, listed, deck_name=DECK):
     return "\n".join([title, f".include {header}", f".include {cells}"] + rest) + "\n"
 
 
-def main():
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    if arguments not in ([], ["--column"]):
+        print(f"noise: unknown arguments {' '.join(arguments)}", file=sys.stderr)
+        return 2
+    scope = COLUMN_SCOPE if arguments else CHANNEL_SCOPE
     try:
         header = os.environ["SIGNOFF_HEADER"]
         cells = os.environ["SIGNOFF_NETLIST"]
@@ -237,15 +290,16 @@ def main():
         return 2
     try:
         # Until the core is listed, the channel comes from the deck's own file.
-        text, listed = channel_netlist(cells)
-        switches, series = switch_devices(text)
-        candidates = high_voltage_devices(text)
-        groups = device_groups(text)
-        with open(DECK) as handle:
+        text, listed = channel_netlist(cells, scope)
+        switches, series = switch_devices(text, scope=scope)
+        candidates = high_voltage_devices(text, scope=scope)
+        groups = device_groups(text, scope=scope)
+        with open(scope.deck) as handle:
             template = handle.read()
 
         # Operating state of every 5 V device
-        deck = write_deck(header, cells, template, state_lines(candidates), listed)
+        deck = write_deck(header, cells, template, state_lines(candidates), listed,
+                          scope.deck, scope)
         result = run_deck(deck, folder, "noise_state.sp")
         if result.returncode != 0:
             raise MeasureError("the operating-point run failed (noise_state.sp)")
@@ -254,7 +308,8 @@ def main():
 
         # Noise with every such device and SW2 at tnoimod 0
         altered = switches + [name for name in quiet if name not in switches]
-        deck = write_deck(header, cells, template, control_lines(altered, series), listed)
+        deck = write_deck(header, cells, template, control_lines(altered, series), listed,
+                          scope.deck, scope)
     except (OSError, MeasureError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
@@ -276,6 +331,10 @@ def main():
     for group, share in shares.items():
         print(f"share_{group}_pct = {share:.4g}")
     print(f"share_gate_drive_pct = {shares['ser_g'] + shares['shu_g']:.4g}")
+    if scope is COLUMN_SCOPE:
+        added = shares["select"] + shares["power_gate"]
+        vn = float(re.findall(r"^vn_uvrms\s*=\s*(\S+)", result.stdout, flags=re.M)[-1])
+        print(f"additions_uv2 = {added / 100 * vn ** 2:.4g}")
     return 0
 
 

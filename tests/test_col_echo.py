@@ -239,3 +239,15 @@ def test_garbled_cpu_time_fails(tmp_path):
     log.write_text("Transient analysis time = soon\n")
     with pytest.raises(measure.MeasureError, match="unparsed"):
         col_echo.transient_seconds(log)
+
+
+def test_flat_names_of_the_extracted_column_read_as_the_schematic_names():
+    traces = {"time": np.arange(3.0), "v(xcol.xpx0_lna_out)": np.ones(3), "v(out)": np.zeros(3)}
+    renamed = col_echo.schematic_names(traces)
+    assert set(renamed) == {"time", "v(xcol.xpx0.lna_out)", "v(out)"}
+
+
+def test_a_node_under_both_names_fails():
+    traces = {"v(xcol.xpx0.lna_out)": np.ones(3), "v(xcol.xpx0_lna_out)": np.ones(3)}
+    with pytest.raises(measure.MeasureError, match="both present"):
+        col_echo.schematic_names(traces)
