@@ -148,3 +148,42 @@ def test_listing_without_total_fails():
 def test_listing_of_other_devices_fails():
     with pytest.raises(MeasureError, match="names none"):
         noise_shares(read("listing.txt"), {"m.xrx.x99.mother": "lna"})
+
+
+# The column's selected pixel
+
+from loirx.noise import COLUMN_SCOPE
+
+
+def test_pixel_nets_read_as_the_channel_roles_in_both_forms():
+    assert COLUMN_SCOPE.role("xpx0.lna_in") == "lna_in"
+    assert COLUMN_SCOPE.role("xpx0_lna_in") == "lna_in"
+    assert COLUMN_SCOPE.role("inner0") == "inner"
+    assert COLUMN_SCOPE.role("xpx1_lna_in") == "xpx1_lna_in"
+
+
+def test_column_switches_are_the_selected_pixels_alone():
+    switches, series = switch_devices(read("column_flat.spice"), scope=COLUMN_SCOPE)
+    assert series == ["m.xcol.x0.msky130_fd_pr__nfet_g5v0d10v5"]
+    assert switches == ["m.xcol.x0.msky130_fd_pr__nfet_g5v0d10v5",
+                        "m.xcol.x1.msky130_fd_pr__nfet_g5v0d10v5",
+                        "m.xcol.x3.msky130_fd_pr__nfet_01v8",
+                        "m.xcol.x4.msky130_fd_pr__pfet_01v8_lvt"]
+
+
+def test_column_groups_hold_the_select_and_the_power_gate():
+    groups = device_groups(read("column_flat.spice"), scope=COLUMN_SCOPE)
+    assert groups["m.xcol.x6.msky130_fd_pr__nfet_01v8"] == "select"
+    assert groups["m.xcol.x7.msky130_fd_pr__pfet_01v8_hvt"] == "power_gate"
+    assert groups["m.xcol.x5.msky130_fd_pr__nfet_01v8_lvt"] == "lna"
+    assert groups["m.xcol.x8.msky130_fd_pr__nfet_01v8"] == "other"
+
+
+def test_column_without_its_cell_fails():
+    with pytest.raises(MeasureError, match="no subcircuit loirx_col"):
+        switch_devices(read("extracted.spice"), scope=COLUMN_SCOPE)
+
+
+def test_unknown_argument_is_refused():
+    from loirx.noise import main
+    assert main(["--columns"]) == 2
