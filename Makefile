@@ -109,6 +109,8 @@ datasheet: all
 	    --config signoff/loirx.limits.toml signoff/loirx.toml \
 	    --run "signoff run signoff/loirx.toml --only spec"
 	$(PYTHON_EXE) loirx/layout_png.py build/layout/loirx_rx.gds doc/loirx_rx.png
+	$(PYTHON_EXE) loirx/layout_png.py build/layout/loirx_px.gds doc/loirx_px.png
+	$(PYTHON_EXE) loirx/layout_png.py build/layout/loirx_col.gds doc/loirx_col.png
 	-signoff run signoff/loirx_col.toml --only spec
 	$(PYTHON) -m loirx.results build/signoff/loirx_col/spec/values.csv doc/col_results.rst \
 	    --config signoff/loirx_col.toml --run "signoff run signoff/loirx_col.toml --only spec"

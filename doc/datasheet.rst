@@ -583,10 +583,18 @@ The worst paths are the four-cut via2 of SW1's ground drop and the four-cut via3
 
 .. image:: loirx_rx.png
 
+The pixel tile reuses the core's leaves in their places, with the power gate above the LNA, the select beside the LNA's output and the gating logic below SW2's side. A metal4 channel on the left carries vss, vddhv, vdd, the three frame lines and eight ``row_sel`` tracks from edge to edge, and each tile's ``row_sel`` stub crosses all eight, tapped by one via that the column script places on track k for pixel k, so every tile is drawn alike. ``col`` runs alone on metal4 at the right edge, at least 6 um from every other line, and carries about 63 fF in the extracted column, 49 fF of it to vss. Magic extracts 399 fF of wiring capacitance in the tile and 3,289 fF in the column.
+
+.. image:: loirx_px.png
+
+.. image:: loirx_col.png
+
+The core has a LEF view written by Magic with its pins only (``lef/loirx_rx.lef``, 68.2 x 59.3 um with its origin 0.6 um inside, since the metal3 rails reach past the left edge), which sign-off holds equal to the one built from the layout, and a Verilog stub with its ports (``verilog/loirx_rx.v``). An integrator routing over the core must add a blockage over ``lna_in``, since the LEF covers the pins and not the core's metal.
+
 7 Column
 ========
 
-The column ``loirx_col`` puts eight pixels on one column line ``col``, read by one ``loirx_buf`` follower at its foot into the 1 pF sampling load. A pixel ``loirx_px`` is the channel without its follower, with three more leaves: a pfet_01v8_hvt power gate of 400/0.15 um between vdd and its LNA (``loirx_pgate``), a transmission gate of 1.2/0.15 and 2.4/0.15 um from ``lna_out`` to ``col`` (``loirx_sel``), and the gating of the frame by the pixel's row select (``loirx_pctl``). Only the selected pixel's LNA draws current. A pixel that is not selected has its shunt on, its series switch off, SW2 closed, its LNA unpowered and its select open, whatever the frame signals do. The column is simulated from its leaf schematics, with an estimated wire load on ``col`` of 71 ohm and 6.4 fF for each 80 um pixel pitch of metal2. It is not drawn.
+The column ``loirx_col`` puts eight pixels on one column line ``col``, read by one ``loirx_buf`` follower at its foot into the 1 pF sampling load. A pixel ``loirx_px`` is the channel without its follower, with three more leaves: a pfet_01v8_hvt power gate of 400/0.15 um between vdd and its LNA (``loirx_pgate``), a transmission gate of 1.2/0.15 and 2.4/0.15 um from ``lna_out`` to ``col`` (``loirx_sel``), and the gating of the frame by the pixel's row select (``loirx_pctl``). Only the selected pixel's LNA draws current. A pixel that is not selected has its shunt on, its series switch off, SW2 closed, its LNA unpowered and its select open, whatever the frame signals do. The column is drawn. Its tile is 56.9 x 63.8 um, under the 80 um PMUT, and the column of eight tiles with the follower at its foot is 57 x 544 um. Every row below simulates the extracted column.
 
 .. code-block:: text
 
@@ -622,7 +630,7 @@ The column has the pins below. The frame signals are shared by every pixel, and 
 
 The column sequencer ``loirx_col_seq`` samples a 3-bit row address ``row`` with an accepted ``start`` and raises that row's select at once. After a wake interval of 16 cycles (833 ns), in which the selected LNA powers up with SW2 closed, the burst begins, and every later event falls on the cycle of the channel's frame in section 3. The select falls one cycle after the shunt closes at the frame's end, so it changes only while the frame signals are in the safe state. A ``start`` during a frame and its address are ignored, and reset gives the safe state with no row selected.
 
-The table gives the column's rows, the project's own, from ``signoff run signoff/loirx_col.toml`` on 2026-12-22 with the selected pixel at the far end of ``col``. Every figure is from the schematic with estimated wire loads.
+The table gives the column's rows, the project's own, from ``signoff run signoff/loirx_col.toml`` on 2026-12-22 on the extracted column, with the selected pixel at the far end of ``col``. The pulse-echo rows hold the kit's output cells from SPICE, so signoff labels them schematic although the column in them is extracted.
 
 .. list-table::
    :header-rows: 1
@@ -635,22 +643,22 @@ The table gives the column's rows, the project's own, from ``signoff run signoff
      - Bench
    * - Far pixel's noise, 1.9 to 2.9 MHz, referred to its PMUT source
      - at most 8 uVrms
-     - 6.83 uVrms
+     - 7.20 uVrms
      - ss_hot
      - ``col_noise``
    * - Far pixel's gain at 2.4 MHz
      - at least 18 dB
-     - 19.80 dB
+     - 19.01 dB
      - ff_hot
      - ``col_ac``
    * - Far pixel's echo gain, whole column with its sequencer
      - at least 18 dB
-     - 19.74 dB
+     - 18.96 dB
      - ff_hot
      - ``col_echo``
    * - Recovery 2.5 us after the burst, worst phase of the ring
      - at most 5 mV
-     - 3.66 mV
+     - 3.59 mV
      - sf_cold
      - ``col_echo``
    * - LNA gate during the burst, VDD minus the highest and the lowest
@@ -660,37 +668,37 @@ The table gives the column's rows, the project's own, from ``signoff run signoff
      - ``col_echo``
    * - Reset loop's phase margin with ``col``, worse of both states
      - at least 45 deg
-     - 65.6 deg
+     - 62.1 deg
      - sf_cold
      - ``col_loop``
    * - Select pole with ``col``
      - at least 20 MHz
-     - 44.5 MHz
+     - 40.4 MHz
      - fs_cold
      - ``col_ac``
    * - Isolation from the seven ringing pixels not selected
      - at least 60 dB
-     - 164 dB
-     - tt
+     - 146 dB
+     - fs_cold
      - ``col_isolation``
    * - Power, one pixel selected
      - at most 0.9 mW
-     - 0.788 mW
+     - 0.802 mW
      - tt
      - ``col_power``
    * - Standby power of one pixel
      - at most 1 uW
-     - 0.503 uW
+     - 0.531 uW
      - ff_hot
      - ``col_power``
    * - Second frame's gain less the first's, pixel 3 after pixel 0
      - within 0.2 dB
-     - 0.00007 dB
+     - 0.00001 dB
      - tt
      - ``col_frames``
    * - Second frame's recovery
      - at most 5 mV
-     - 3.33 mV
+     - 3.34 mV
      - tt
      - ``col_frames``
    * - Column sequencer testbench, reset test and flow
@@ -705,7 +713,7 @@ Every row at every corner is in the next table, generated from the values of the
 
 The selected LNA reaches its trip point within 10 mV in 1.9 to 3.5 ns after its select rises, so the 16-cycle wake leaves about 830 ns of margin at every corner. The isolation figure is the simulator's floor, since a planted 1 fF from a neighbour's source to ``out`` read 110.5 dB in a copy of the bench, and it leaves out coupling through the shared rails and the substrate. The pulse-echo transient of the eight pixels with their PMUT models and the sequencer takes 31 to 36 s of CPU time on one thread.
 
-The model takes the column from the ``col_ac`` bench at ss_hot: the select's 7.46 kohm and the 164 MHz pole that it makes with ``col`` give 130 fF for the eight pixels, 16.2 fF each. The selected pixel's SNR at 67 Pa stays at 26.6 dB up to 128 pixels, about 0.1 dB under the single channel's from the select's own noise, while the gain falls by 0.2 dB at 128 pixels. The model leaves out the load that the column puts on the LNA's output through the select.
+The model takes the column from the ``col_ac`` bench at ss_hot on the extracted column: the select's 7.63 kohm, read from a 10 nA test current, and the 160 MHz pole that it makes with ``col`` give 131 fF for the eight pixels, 16.3 fF each. The selected pixel's SNR at 67 Pa stays at 26.6 dB up to 128 pixels, about 0.1 dB under the single channel's from the select's own noise, while the gain falls by 0.24 dB at 128 pixels. The model leaves out the load that the column puts on the LNA's output through the select.
 
 .. image:: column.png
 
@@ -721,13 +729,13 @@ The sequencer's self-checking testbench runs ten frames against a reference mode
 
 The list below says which runs stand behind this datasheet.
 
-- Run by CI on every landing, whose own figures are in its log and not on this page: every row above at every corner of the specification on the extracted core, the supply, range and rail rows, every row of the column on its schematics with its sequencer's benches and flow and its planted two-rows fault, the six mismatch samples of the recovery row at tt, the core's DRC and LVS, the core's three margin rows at every corner, the sequencer's testbench, reset test and flow, and four planted faults in five entries, each caught (a 2 x 2 um MIM by the gain row, exchanged level-shifter outputs by the echo row and by the start-up row's safe-state check, exchanged SW1 gates in the core's wiring by the core's LVS, and overlapping shunt and series switches by the sequencer's testbench).
+- Run by CI on every landing, whose own figures are in its log and not on this page: every row above at every corner of the specification on the extracted core, the supply, range and rail rows, every row of the column on its extracted layout with its sequencer's benches and flow, the column's DRC and LVS, its planted two-rows and row-select faults, the six mismatch samples of the recovery row at tt, the core's DRC and LVS, the core's three margin rows at every corner, the sequencer's testbench, reset test and flow, and four planted faults in five entries, each caught (a 2 x 2 um MIM by the gain row, exchanged level-shifter outputs by the echo row and by the start-up row's safe-state check, exchanged SW1 gates in the core's wiring by the core's LVS, and overlapping shunt and series switches by the sequencer's testbench).
 - Made once outside CI: each block's bench at six crossings of the corner ranges (``make crossings``, ``doc/crossings.rst``). Every row holds there but power, which the specification bounds at tt alone. The lowest gain is 18.49 dB, at ff, 85 C with res and cap high, the highest noise 7.06 uVrms at ss, 85 C with res and cap low, and the largest recovery 3.82 mV at sf, -20 C with res and cap low.
-- Not made: a drawn and extracted column, mismatch in the column, mismatch beyond the six samples at tt, mismatch at the other corners, extraction with wire resistance, periodic noise (ngspice has none, and the receive state is static), the PMUT's thermal noise in the signed SNR row (it is in the plots above), antenna checks of the core, and periodic supply rejection (the ``psr`` bench is small-signal).
+- Not made: LEF and Verilog views of the column, mismatch in the column, mismatch beyond the six samples at tt, mismatch at the other corners, extraction with wire resistance, periodic noise (ngspice has none, and the receive state is static), the PMUT's thermal noise in the signed SNR row (it is in the plots above), antenna checks of the core, and periodic supply rejection (the ``psr`` bench is small-signal).
 
 10 Limitations
 ==============
 
 The noise row keeps 0.89 uVrms of margin at ss_hot, where the self-biased LNA runs at its lowest current, and the stretch row of 5 uVrms is out of reach of this topology (the LNA alone gives about 6.4 uVrms there). The model's own integrated noise reads 0.08 to 0.12 dB below the transistor channel's, and the model bench gives only SW1 and SW2 tnoimod 0, not the shifters' devices, so the signed SNR is taken on the transistors' ``.noise``. The recovery figure is about one third offset and two thirds the PMUT's ring at the check, so it scales with the channel's gain and with the PMUT's coupling, which the bench model takes at the upper end of AlN PMUTs. The inner electrode floats down to -0.58 V at fs_cold for the 104 ns between the shunt's release and the series switch closing, which forward-biases SW1's drain junctions by up to 0.58 V at -20 C.
 
-The column is simulated from its leaf schematics with estimated wire loads, not drawn. Its select is sized in a window: 2.30 kohm at sf_cold keeps the reset loop's margin, and 45.1 kohm at fs_cold still puts its pole with ``col`` at 44.5 MHz. At fs_cold that resistance gives the select 12% of the column's noise power (3.14 uV2 at the source, against 2 uV2 budgeted for the select and power gate together at ss_hot, where they give 0.88 uV2), within a total of 5.09 uVrms there.
+The column's select is sized in a window: 2.41 kohm at sf_cold keeps the reset loop's margin, and 47.2 kohm at fs_cold still puts its pole with ``col`` at 40.4 MHz (extracted column). At fs_cold that resistance gives the select 13.7% of the column's noise power (4.0 uV2 at the source with the power gate, against 2 uV2 budgeted for the two together at ss_hot, where they give 1.07 uV2), within a total of 5.40 uVrms there. The standby figure is the difference of two runs, the extracted column against a schematic follower, and at the cold and slow corners it falls within 0.05 uW of zero, below the resolution of that difference.

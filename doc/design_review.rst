@@ -129,7 +129,7 @@ The two cases from a second reading of the plan are resolved as follows.
 - The assembled core is never checked or extracted (R11): fixed. The core is drawn, listed with its layout, and signed off in its own configuration.
 - SW2 opens while the PMUT still rings (R12): fixed in the PMUT model and the frame, covered by the echo bench's ``ring_v`` and the recovery row.
 
-The third round read the drawn core, its benches and its model again, and then the column's plan. Its findings on the drawn core, the model, the supply, the documents and the column are fixed here. The column is covered on its schematics with estimated wire loads, since it is not drawn yet.
+The third round read the drawn core, its benches and its model again, and then the column's plan. Its findings on the drawn core, the model, the supply, the documents and the column are fixed here. The column is covered on its extracted layout.
 
 .. list-table:: Third round
    :header-rows: 1
@@ -219,17 +219,17 @@ The third round read the drawn core, its benches and its model again, and then t
      - A pfet_01v8 power gate in triode is dominated by its flicker noise at 2.4 MHz, so a gate sized by 4kTR gives four times its share, and the size that fixes it leaks past the standby budget at ff_hot.
      - high
      - A pfet_01v8_hvt header of 400/0.15 um at the LNA's PMOS source, sized from a ``.noise`` run at ss_hot, with nothing new on ``lna_in``.
-     - ``col_noise``: the header gives 0.024 uV2 at the source at ss_hot, 0.05% of the noise, with 11 ohm and 2.9 mV of drop. ``col_power``: 0.503 uW of standby per pixel at ff_hot against 1 uW
+     - ``col_noise`` on the extracted column: the power gate gives 0.045% of the noise power at ss_hot (0.024 uV2 on the schematic, with 11 ohm and 2.9 mV of drop). ``col_power``: 0.531 uW of standby per pixel at ff_hot against 1 uW
    * - R31
      - The select switch sits in the reset loop, and a low-resistance select puts all of ``col`` on ``lna_out``, the loop's second pole, which a pole bound alone does not catch.
      - high
-     - The select is 1.2/0.15 and 2.4/0.15 um, inside the window: 2.30 kohm at sf_cold (the 2/4 um gate of the plan read 1.32 kohm there) and 45.1 kohm at fs_cold, whose pole with ``col`` is 44.5 MHz.
-     - ``col_loop``: 65.6 degrees at sf_cold, the worst corner, in the worse of both reset states. ``col_ac``: the pole row (at least 20 MHz) at every corner
+     - The select is 1.2/0.15 and 2.4/0.15 um, inside the window: 2.41 kohm at sf_cold (the 2/4 um gate of the plan read 1.32 kohm there on the schematic) and 47.2 kohm at fs_cold, whose pole with ``col`` is 40.4 MHz on the extracted column.
+     - ``col_loop`` on the extracted column: 62.1 degrees at sf_cold, the worst corner, in the worse of both reset states. ``col_ac``: the pole row (at least 20 MHz) at every corner
    * - R32
      - The column's select and gate cost noise that the core before the third round could not take.
      - high
      - The column is built on the repaired core, with the select and gate budgeted at 2 uV2 at ss_hot.
-     - ``col_noise``: 6.83 uVrms at ss_hot on the schematic, the select and gate together 0.88 uV2 there. At fs_cold the select's 45 kohm gives 3.14 uV2 within a total of 5.09 uVrms
+     - ``col_noise`` on the extracted column: 7.20 uVrms at ss_hot, the select and gate together 1.07 uV2 there. At fs_cold the select's 47 kohm gives 4.0 uV2 within a total of 5.40 uVrms
 
 2 Budgets not met
 =================

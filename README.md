@@ -95,21 +95,22 @@ The pending list `signoff/pending` holds no row, since every row is met and ever
 | row_sel0 to row_sel7 | input | pixel selected, 1.8 V, one-hot |
 | shunt_on, series_on, reset_on | input | the frame's switch controls, shared |
 
-The column's rows are the project's own, in `signoff/loirx_col.toml`, and are simulated on the leaf schematics with an estimated wire load on `col`, since the column is not drawn yet. The figures below come from `signoff run signoff/loirx_col.toml` on 2026-12-22, which ended in SIGNOFF PASS, with the selected pixel at the far end of `col`.
+The column is drawn: one Magic script draws the pixel as a tile of 56.9 x 63.8 um, under the 80 um PMUT, from the channel's leaves and three more (the power gate, the select and the gating logic), and another repeats it eight times at a 63.8 um pitch with the follower at the foot, 57 x 544 um in all. A metal4 channel on the tile's left carries the supplies, the frame lines and eight `row_sel` tracks, and each tile taps its own track, so every tile is drawn alike. `col` runs alone on metal4 at the right edge, at least 6 um from every other line. The column is signed off in `signoff/loirx_col_core.toml` (zero DRC errors in Magic and KLayout, LVS match of the tile and the column, and the planted fault `col_row_sel_exchanged`, two tiles' `row_sel` taps exchanged, caught by LVS), and every row in `signoff/loirx_col.toml` simulates the extracted column. The core `loirx_rx` has a LEF view written by Magic (`lef/loirx_rx.lef`, checked against the built one) and a Verilog stub (`verilog/loirx_rx.v`).
+
+The column's rows are the project's own. The figures below come from `signoff run signoff/loirx_col.toml` on 2026-12-22, which ended in SIGNOFF PASS, with the selected pixel at the far end of `col`. The pulse-echo rows hold the kit's output cells from SPICE, so signoff labels them as on the schematic although the column in them is extracted.
 
 | Row | Limit | tt | sf_cold | fs_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Far pixel's noise (uVrms) | at most 8 | 5.26 | 5.35 | 5.09 | 6.83 | 5.73 | `col_noise` |
-| Far pixel's gain at 2.4 MHz (dB) | at least 18 | 21.38 | 21.98 | 21.49 | 21.43 | 19.80 | `col_ac` |
-| Echo gain, whole column with its sequencer (dB) | at least 18 | 21.39 | 22.00 | 21.44 | 21.40 | 19.74 | `col_echo` |
-| Recovery at the worst phase of the ring (mV) | at most 5 | 3.33 | 3.66 | 3.47 | 3.62 | 2.95 | `col_echo` |
-| Reset loop margin with `col`, both states (deg) | at least 45 | 73.0 | 65.6 | 101.6 | 83.0 | 71.7 | `col_loop` |
-| Isolation from seven ringing pixels (dB) | at least 60 | 164 | 165 | 176 | 179 | 171 | `col_isolation` |
-| Power, one pixel selected (mW) | at most 0.9 | 0.788 | | | | | `col_power` |
-| Standby power of one pixel (uW) | at most 1 | | | | | 0.503 | `col_power` |
-| Second frame's gain less the first's (dB) | within 0.2 | 0.00007 | | | | | `col_frames` |
-
-The column sequencer's testbench makes 59,988 checks with no failure, its reset test finds no unknown output, and the flow routes it with no violation and 39.2 ns of setup and 0.234 ns of hold slack. The planted fault `col_two_rows` (two rows decoded from one address) is caught by the testbench. The pulse-echo transient of the eight pixels takes 31 to 36 s of CPU time on one thread. The datasheet's column section gives the frame, every row at every corner, and the model's SNR against the column's length up to 128 pixels.
+| Far pixel's noise (uVrms) | at most 8 | 5.56 | 5.63 | 5.40 | 7.20 | 6.06 | `col_noise` |
+| Far pixel's gain at 2.4 MHz (dB) | at least 18 | 20.48 | 21.05 | 20.58 | 20.54 | 19.01 | `col_ac` |
+| Echo gain, whole column with its sequencer (dB) | at least 18 | 20.49 | 21.06 | 20.56 | 20.54 | 18.96 | `col_echo` |
+| Recovery at the worst phase of the ring (mV) | at most 5 | 3.33 | 3.59 | 3.46 | 3.58 | 3.00 | `col_echo` |
+| Reset loop margin with `col`, both states (deg) | at least 45 | 69.8 | 62.1 | 97.4 | 81.4 | 67.4 | `col_loop` |
+| Select pole with `col` (MHz) | at least 20 | 437 | 505 | 40.4 | 160 | 724 | `col_ac` |
+| Isolation from seven ringing pixels (dB) | at least 60 | 158 | 158 | 146 | 155 | 160 | `col_isolation` |
+| Power, one pixel selected (mW) | at most 0.9 | 0.802 | | | | | `col_power` |
+| Standby power of one pixel (uW) | at most 1 | | | | | 0.531 | `col_power` |
+| Second frame's gain less the first's (dB) | within 0.2 | 0.0000 | | | | | `col_frames` |
 
 ## 4 Running
 
@@ -136,7 +137,8 @@ make test
 | xschem/ | leaf schematics and symbols: loirx_sw1, loirx_lshift, loirx_lna, loirx_sw2, loirx_buf, and the pixel's loirx_pgate, loirx_sel, loirx_pctl |
 | spice/loirx_rx.spice | the channel of leaves, the core's schematic |
 | spice/loirx_px.spice, spice/loirx_col.spice | the pixel and the column of eight |
-| layout/ | Magic scripts, one for each leaf and one that places and wires the core |
+| layout/ | Magic scripts, one for each leaf, one that places and wires the core, and the pixel tile and column scripts |
+| lef/, verilog/ | the core's LEF view, written by Magic and checked against the built one, and its Verilog stub |
 | rtl/loirx_seq.sv, rtl/loirx_col_seq.sv | the T/R sequencer and the column sequencer |
 | tb/ | the sequencer's self-checking testbench and reset test |
 | flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
