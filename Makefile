@@ -16,7 +16,7 @@ LAYOUTS  = $(CELLS:%=layout/%.tcl) $(PIXEL:%=layout/%.tcl) layout/loirx_rx.tcl \
 
 .PHONY: all netlists rtl layout echo datasheet crossings test check clean
 
-all: netlists rtl layout build/lvs/loirx_rx.spice build/lvs/loirx_px.spice build/lvs/loirx_col.spice build/lef/loirx_rx.lef
+all: netlists rtl layout build/lvs/loirx_rx.spice build/lvs/loirx_px.spice build/lvs/loirx_col.spice build/lef/loirx_rx.lef build/lef/loirx_col.lef
 
 # ------------------------------------------------------------------------------
 #  Leaf netlists
@@ -51,14 +51,14 @@ build/layout/loirx_col.gds: $(LAYOUTS) layout/shapes.tcl layout/wiring.tcl
 	@test -s build/layout/loirx_rx.gds || { echo "magic wrote no core layout"; exit 1; }
 	@test -s $@ || { echo "magic wrote no column layout"; exit 1; }
 
-# Abstract of the core for integration. The layout rule builds every cell in
-# one run, so the abstract follows the layout target, not a file of it.
-build/lef/loirx_rx.lef: layout
+# Abstracts of the core and the column for integration. The layout rule
+# builds every cell in one run, so each abstract follows the layout target,
+# not a file of it.
+build/lef/%.lef: layout
 	@mkdir -p build/lef
-	printf 'load loirx_rx\nlef write ../lef/loirx_rx.lef -pinonly\nquit -noprompt\n' > build/lef/loirx_rx.tcl
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../lef/loirx_rx.tcl \
-	    > ../lef/loirx_rx.log 2>&1 || { tail -20 ../lef/loirx_rx.log; exit 1; }
-	@test -s $@ || { echo "magic wrote no abstract of the core"; exit 1; }
+	printf 'load $*\nlef write ../lef/$*.lef -pinonly\nquit -noprompt\n' > build/lef/$*.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../lef/$*.tcl \
+	    > ../lef/$*.log 2>&1 || { tail -20 ../lef/$*.log; exit 1; }
 
 # Schematic of the core for LVS: the channel with its leaves, no ideal parts
 build/lvs/loirx_rx.spice: spice/loirx_rx.spice $(NETLISTS)

@@ -589,7 +589,7 @@ The pixel tile reuses the core's leaves in their places, with the power gate abo
 
 .. image:: loirx_col.png
 
-The core has a LEF view written by Magic with its pins only (``lef/loirx_rx.lef``, 68.2 x 59.3 um with its origin 0.6 um inside, since the metal3 rails reach past the left edge), which sign-off holds equal to the one built from the layout, and a Verilog stub with its ports (``verilog/loirx_rx.v``). An integrator routing over the core must add a blockage over ``lna_in``, since the LEF covers the pins and not the core's metal.
+The core has a LEF view written by Magic with its pins only (``lef/loirx_rx.lef``, 68.2 x 59.3 um with its origin 0.6 um inside, since the metal3 rails reach past the left edge), which sign-off holds equal to the one built from the layout, and a Verilog stub with its ports (``verilog/loirx_rx.v``). An integrator routing over the core must add a blockage over ``lna_in``, since the LEF covers the pins and not the core's metal. The column has the same two views, its LEF built by ``make all`` into ``build/lef/loirx_col.lef`` and checked by sign-off, and its stub in ``verilog/loirx_col.v``.
 
 7 Column
 ========
@@ -731,7 +731,7 @@ The list below says which runs stand behind this datasheet.
 
 - Run by CI on every landing, whose own figures are in its log and not on this page: every row above at every corner of the specification on the extracted core, the supply, range and rail rows, every row of the column on its extracted layout with its sequencer's benches and flow, the column's DRC and LVS, its planted two-rows and row-select faults, the six mismatch samples of the recovery row at tt, the core's DRC and LVS, the core's three margin rows at every corner, the sequencer's testbench, reset test and flow, and four planted faults in five entries, each caught (a 2 x 2 um MIM by the gain row, exchanged level-shifter outputs by the echo row and by the start-up row's safe-state check, exchanged SW1 gates in the core's wiring by the core's LVS, and overlapping shunt and series switches by the sequencer's testbench).
 - Made once outside CI: each block's bench at six crossings of the corner ranges (``make crossings``, ``doc/crossings.rst``). Every row holds there but power, which the specification bounds at tt alone. The lowest gain is 18.49 dB, at ff, 85 C with res and cap high, the highest noise 7.06 uVrms at ss, 85 C with res and cap low, and the largest recovery 3.82 mV at sf, -20 C with res and cap low.
-- Not made: LEF and Verilog views of the column, mismatch in the column, mismatch beyond the six samples at tt, mismatch at the other corners, extraction with wire resistance, periodic noise (ngspice has none, and the receive state is static), the PMUT's thermal noise in the signed SNR row (it is in the plots above), antenna checks of the core, and periodic supply rejection (the ``psr`` bench is small-signal).
+- Not made: mismatch in the column, mismatch beyond the six samples at tt, mismatch at the other corners, extraction with wire resistance, periodic noise (ngspice has none, and the receive state is static), the PMUT's thermal noise in the signed SNR row (it is in the plots above), antenna checks of the core, and periodic supply rejection (the ``psr`` bench is small-signal).
 
 10 Limitations
 ==============

@@ -95,7 +95,7 @@ The pending list `signoff/pending` holds no row, since every row is met and ever
 | row_sel0 to row_sel7 | input | pixel selected, 1.8 V, one-hot |
 | shunt_on, series_on, reset_on | input | the frame's switch controls, shared |
 
-The column is drawn: one Magic script draws the pixel as a tile of 56.9 x 63.8 um, under the 80 um PMUT, from the channel's leaves and three more (the power gate, the select and the gating logic), and another repeats it eight times at a 63.8 um pitch with the follower at the foot, 57 x 544 um in all. A metal4 channel on the tile's left carries the supplies, the frame lines and eight `row_sel` tracks, and each tile taps its own track, so every tile is drawn alike. `col` runs alone on metal4 at the right edge, at least 6 um from every other line. The column is signed off in `signoff/loirx_col_core.toml` (zero DRC errors in Magic and KLayout, LVS match of the tile and the column, and the planted fault `col_row_sel_exchanged`, two tiles' `row_sel` taps exchanged, caught by LVS), and every row in `signoff/loirx_col.toml` simulates the extracted column. The core `loirx_rx` has a LEF view written by Magic (`lef/loirx_rx.lef`, checked against the built one) and a Verilog stub (`verilog/loirx_rx.v`).
+The column is drawn: one Magic script draws the pixel as a tile of 56.9 x 63.8 um, under the 80 um PMUT, from the channel's leaves and three more (the power gate, the select and the gating logic), and another repeats it eight times at a 63.8 um pitch with the follower at the foot, 57 x 544 um in all. A metal4 channel on the tile's left carries the supplies, the frame lines and eight `row_sel` tracks, and each tile taps its own track, so every tile is drawn alike. `col` runs alone on metal4 at the right edge, at least 6 um from every other line. The column is signed off in `signoff/loirx_col_core.toml` (zero DRC errors in Magic and KLayout, LVS match of the tile and the column, and the planted fault `col_row_sel_exchanged`, two tiles' `row_sel` taps exchanged, caught by LVS), and every row in `signoff/loirx_col.toml` simulates the extracted column. The core `loirx_rx` has a LEF view written by Magic (`lef/loirx_rx.lef`, checked against the built one) and a Verilog stub (`verilog/loirx_rx.v`), and the column has the same, its LEF built into `build/lef/loirx_col.lef` by `make all` and its stub in `verilog/loirx_col.v`.
 
 The column's rows are the project's own. The figures below come from `signoff run signoff/loirx_col.toml` on 2026-12-22, which ended in SIGNOFF PASS, with the selected pixel at the far end of `col`. The pulse-echo rows hold the kit's output cells from SPICE, so signoff labels them as on the schematic although the column in them is extracted.
 
@@ -138,7 +138,7 @@ make test
 | spice/loirx_rx.spice | the channel of leaves, the core's schematic |
 | spice/loirx_px.spice, spice/loirx_col.spice | the pixel and the column of eight |
 | layout/ | Magic scripts, one for each leaf, one that places and wires the core, and the pixel tile and column scripts |
-| lef/, verilog/ | the core's LEF view, written by Magic and checked against the built one, and its Verilog stub |
+| lef/, verilog/ | the core's LEF view, written by Magic and checked against the built one, and the Verilog stubs of the core and the column |
 | rtl/loirx_seq.sv, rtl/loirx_col_seq.sv | the T/R sequencer and the column sequencer |
 | tb/ | the sequencer's self-checking testbench and reset test |
 | flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
