@@ -104,3 +104,6 @@ Each failure met while designing the channel is kept here with its cause and fix
    * - Column select of 2/4 um at 1.32 kohm at sf_cold, under the reset loop's 2 kohm bound
      - The select's resistance is lowest at sf_cold, where the trip point leaves both of its devices well on, and the plan's size was taken from fs_cold.
      - Select narrowed to 1.2/2.4 um: 2.30 kohm at sf_cold and 45.1 kohm at fs_cold, whose pole with ``col`` is 44.5 MHz. The reset loop keeps 65.6 degrees at sf_cold.
+   * - Column noise, gain and echo rows gave no value once the column was drawn and listed
+     - The noise and ac decks named the schematic's devices (for tnoimod 0 and the select's resistance), which the extracted column numbers afresh, and the echo post looked for a pixel's node under its hierarchical name, which the flat extraction writes as ``xpx0_lna_out``.
+     - The column's noise bench is run by the channel's noise command with the selected pixel's nets, which finds the devices from the netlist and an operating point. The select's resistance comes from a 10 nA test current into ``col``, and the echo post reads flat names as hierarchical ones.
