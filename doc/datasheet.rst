@@ -711,7 +711,7 @@ Every row at every corner is in the next table, generated from the values of the
 
 .. include:: col_results.rst
 
-The selected LNA reaches its trip point within 10 mV in 1.9 to 3.5 ns after its select rises, so the 16-cycle wake leaves about 830 ns of margin at every corner. The isolation figure is the simulator's floor, since a planted 1 fF from a neighbour's source to ``out`` read 110.5 dB in a copy of the bench, and it leaves out coupling through the shared rails and the substrate. The pulse-echo transient of the eight pixels with their PMUT models and the sequencer takes 31 to 36 s of CPU time on one thread.
+The selected LNA reaches its trip point within 10 mV in 2.3 to 4.1 ns after its select rises on the extracted column, so the 16-cycle wake leaves about 828 ns of margin at every corner. The isolation figure is the simulator's floor, since a planted 1 fF from a neighbour's source to ``out`` read 110.5 dB in a copy of the bench, and it leaves out coupling through the shared rails and the substrate. The pulse-echo transient of the eight pixels with their PMUT models and the sequencer takes 96 to 115 s of CPU time on one thread on the extracted column, and 31 to 36 s on the schematics.
 
 The model takes the column from the ``col_ac`` bench at ss_hot on the extracted column: the select's 7.63 kohm, read from a 10 nA test current, and the 160 MHz pole that it makes with ``col`` give 131 fF for the eight pixels, 16.3 fF each. The selected pixel's SNR at 67 Pa stays at 26.6 dB up to 128 pixels, about 0.1 dB under the single channel's from the select's own noise, while the gain falls by 0.24 dB at 128 pixels. The model leaves out the load that the column puts on the LNA's output through the select.
 
