@@ -151,26 +151,11 @@ foreach {track y} [list $vdd_x $vdd_top $vss_x $vss_top] {
     via3 $track $y 2
 }
 
-# Shifter supplies down to the rails
-foreach name {xls_shunt xls_series} {
-    foreach {label rail} [list vdd $vdd_rail vddhv $vddhv_rail vss $vss_rail] {
-        lassign [pin $name $label] x y
-        path metal2 [list $x $y $x $rail] $shifter_supply_w
-        via2 $x $rail $shifter_via_cuts
-    }
-}
-
-# SW1 grounds both rail and strap
-lassign [pin xsw1 vss] x y
-path metal2 [list $x $y $x $vss_rail] $sw1_ground_w
-via2 $x $vss_rail $sw1_via_cuts
-via2 $x $vss_strap $sw1_via_cuts
-
-# LNA ground onto the strap, as in the core
-lassign [pin xlna vss] x y
-set x [expr {$x + ($lna_supply_w - 0.3) / 2.0}]
-path metal2 [list $x $y $x $vss_strap] $lna_supply_w
-via2 $x $vss_strap $lna_via_cuts
+# Shifters, SW1 and the LNA grounded as in the core
+shifter_supplies [list vdd $vdd_rail vddhv $vddhv_rail vss $vss_rail] \
+    $shifter_supply_w $shifter_via_cuts
+sw1_ground $vss_rail $vss_strap $sw1_ground_w $sw1_via_cuts
+lna_ground $vss_strap $lna_supply_w $lna_via_cuts
 
 # LNA supply up to the header's vdd_lna strap
 lassign [pin xlna vdd] x y
@@ -186,18 +171,7 @@ foreach offset {4.0 11.0 18.0} {
     via3 $x $vdd_top $header_via_cuts
 }
 
-# SW2 supply up, its ground jogs clear of the supply before rising
-lassign [pin xsw2 vdd] x y
-via2 $x $y
-path metal3 [list $x $y $x $vdd_top]
-via3 $x $vdd_top
-lassign [pin xsw2 vss] x y
-set jog_y [expr {$y - 1.1}]
-set jog_x [expr {$x + 1.6}]
-path metal2 [list $x $y $x $jog_y $jog_x $jog_y]
-via2 $jog_x $jog_y
-path metal3 [list $jog_x $jog_y $jog_x $vss_top]
-via3 $jog_x $vss_top
+sw2_supplies $vdd_top $vss_top
 
 # Gating supplies from the rails
 lassign [pin xctl vdd] x y

@@ -93,46 +93,22 @@ run metal3 12.0 $vss_strap $core_w $vss_strap $rail_w
 run metal4 0 $vdd_top $core_w $vdd_top $strap_w
 run metal4 0 $vss_top $core_w $vss_top $strap_w
 
-# Shifter supplies down to the rails
-foreach name {xls_shunt xls_series} {
-    foreach {label rail} [list vdd $vdd_rail vddhv $vddhv_rail vss $vss_rail] {
-        lassign [pin $name $label] x y
-        path metal2 [list $x $y $x $rail] $shifter_supply_w
-        via2 $x $rail $shifter_via_cuts
-    }
-}
+shifter_supplies [list vdd $vdd_rail vddhv $vddhv_rail vss $vss_rail] \
+    $shifter_supply_w $shifter_via_cuts
 
 # SW1 grounds both rail and strap, the follower the strap alone
-lassign [pin xsw1 vss] x y
-path metal2 [list $x $y $x $vss_rail] $sw1_ground_w
-via2 $x $vss_rail $sw1_via_cuts
-via2 $x $vss_strap $sw1_via_cuts
+sw1_ground $vss_rail $vss_strap $sw1_ground_w $sw1_via_cuts
 lassign [pin xbuf vss] x y
 via2 $x $y $buf_via_cuts
 
-# LNA ground onto the strap, its supply up to the top. The ground run widens
-# away from the series shifter, whose edge lies 0.55 um to its left.
-lassign [pin xlna vss] x y
-set x [expr {$x + ($lna_supply_w - 0.3) / 2.0}]
-path metal2 [list $x $y $x $vss_strap] $lna_supply_w
-via2 $x $vss_strap $lna_via_cuts
+# LNA ground onto the strap, its supply up to the top
+lna_ground $vss_strap $lna_supply_w $lna_via_cuts
 lassign [pin xlna vdd] x y
 via2 $x $y $lna_via_cuts
 path metal3 [list $x $y $x $vdd_top] $lna_supply_w
 via3 $x $vdd_top $lna_via_cuts
 
-# SW2 supply up, its ground jogs clear of the supply before rising
-lassign [pin xsw2 vdd] x y
-via2 $x $y
-path metal3 [list $x $y $x $vdd_top]
-via3 $x $vdd_top
-lassign [pin xsw2 vss] x y
-set jog_y [expr {$y - 1.1}]
-set jog_x [expr {$x + 1.6}]
-path metal2 [list $x $y $x $jog_y $jog_x $jog_y]
-via2 $jog_x $jog_y
-path metal3 [list $jog_x $jog_y $jog_x $vss_top]
-via3 $jog_x $vss_top
+sw2_supplies $vdd_top $vss_top
 
 lassign [pin xbuf vdd] x y
 via2 $x $y $buf_via_cuts

@@ -104,3 +104,51 @@ proc tag {layer name x y {port 0}} {
         port make
     }
 }
+
+# ------------------------------------------------------------------------------
+#  Channel supplies, shared by the core and the pixel tile
+# ------------------------------------------------------------------------------
+
+# Both shifters' supplies down to the three metal3 rails
+proc shifter_supplies {rails width cuts} {
+    foreach name {xls_shunt xls_series} {
+        foreach {label rail} $rails {
+            lassign [pin $name $label] x y
+            path metal2 [list $x $y $x $rail] $width
+            via2 $x $rail $cuts
+        }
+    }
+}
+
+# SW1's ground to both the rail and the strap
+proc sw1_ground {rail strap width cuts} {
+    lassign [pin xsw1 vss] x y
+    path metal2 [list $x $y $x $rail] $width
+    via2 $x $rail $cuts
+    via2 $x $strap $cuts
+}
+
+# LNA ground onto the strap. The run widens away from the series shifter,
+# whose edge lies 0.55 um to its left.
+proc lna_ground {strap width cuts} {
+    lassign [pin xlna vss] x y
+    set x [expr {$x + ($width - 0.3) / 2.0}]
+    path metal2 [list $x $y $x $strap] $width
+    via2 $x $strap $cuts
+}
+
+# SW2's supply up to the top strap, its ground jogging clear of the supply
+# before rising to the ground strap
+proc sw2_supplies {vdd_top vss_top} {
+    lassign [pin xsw2 vdd] x y
+    via2 $x $y
+    path metal3 [list $x $y $x $vdd_top]
+    via3 $x $vdd_top
+    lassign [pin xsw2 vss] x y
+    set jog_y [expr {$y - 1.1}]
+    set jog_x [expr {$x + 1.6}]
+    path metal2 [list $x $y $x $jog_y $jog_x $jog_y]
+    via2 $jog_x $jog_y
+    path metal3 [list $jog_x $jog_y $jog_x $vss_top]
+    via3 $jog_x $vss_top
+}
