@@ -53,23 +53,7 @@ foreach leaf {loirx_lshift loirx_sw1 loirx_lna loirx_sw2 loirx_pgate loirx_sel l
 }
 
 # Shifters, SW1, the LNA and SW2 as in the core
-set shifter_w [lindex $size(loirx_lshift) 0]
-set series_x  [expr {2.0 + $shifter_w + 2.2}]
-set gap_mid   [expr {2.0 + $shifter_w + 1.1}]
-place loirx_lshift xls_shunt  2.0       7.0
-place loirx_lshift xls_series $series_x 7.0 1
-
-set shifter_top [expr {7.0 + [lindex $size(loirx_lshift) 1]}]
-set sw1_y [expr {max(27.0, $shifter_top + 7.0)}]
-set sw1_x [expr {$gap_mid - [lindex $pins(loirx_sw1,vss) 0]}]
-place loirx_sw1 xsw1 $sw1_x $sw1_y
-lassign [pin xsw1 lna_in] input_x input_y
-set lna_x 22.0
-set lna_y [expr {$input_y - [lindex $pins(loirx_lna,in) 1]}]
-place loirx_lna xlna $lna_x $lna_y
-
-set sw2_y [expr {$lna_y + [lindex $size(loirx_lna) 1] + 2.5}]
-place loirx_sw2 xsw2 20.5 $sw2_y
+place_channel
 lassign [pin xlna out] output_x output_y
 
 # Gating right of the series shifter's input run, its outputs fanning out to

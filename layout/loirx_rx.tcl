@@ -46,29 +46,8 @@ foreach leaf {loirx_lshift loirx_sw1 loirx_lna loirx_sw2 loirx_buf} {
     read_leaf $leaf
 }
 
-# Twin shifters, mirrored about the gap between them. Their 5 V n-wells face
-# each other across it, so it is wider than the 2 um that they need.
-set shifter_w [lindex $size(loirx_lshift) 0]
-set series_x  [expr {2.0 + $shifter_w + 2.2}]
-set gap_mid   [expr {2.0 + $shifter_w + 1.1}]
-place loirx_lshift xls_shunt  2.0       7.0
-place loirx_lshift xls_series $series_x 7.0 1
-
-# SW1 puts its ground pin in the gap between the shifters, and the LNA's input
-# pin lies level with SW1's output, so lna_in is a short straight run. The
-# LNA overhangs the series shifter, so both rise with a taller shifter.
-set shifter_top [expr {7.0 + [lindex $size(loirx_lshift) 1]}]
-set sw1_y [expr {max(27.0, $shifter_top + 7.0)}]
-set sw1_x [expr {$gap_mid - [lindex $pins(loirx_sw1,vss) 0]}]
-place loirx_sw1 xsw1 $sw1_x $sw1_y
-lassign [pin xsw1 lna_in] input_x input_y
-set lna_x 22.0
-set lna_y [expr {$input_y - [lindex $pins(loirx_lna,in) 1]}]
-place loirx_lna xlna $lna_x $lna_y
-
-# SW2 above the LNA's input side, the follower beside its output
-set sw2_y [expr {$lna_y + [lindex $size(loirx_lna) 1] + 2.5}]
-place loirx_sw2 xsw2 20.5 $sw2_y
+# Shifters, SW1, the LNA and SW2, then the follower beside the LNA's output
+place_channel
 set vdd_top [expr {max(52.0, $sw2_y + [lindex $size(loirx_sw2) 1] + 2.4)}]
 set vss_top [expr {$vdd_top + 2.5}]
 set core_h  [expr {$vdd_top + 5.0}]

@@ -152,3 +152,37 @@ proc sw2_supplies {vdd_top vss_top} {
     path metal3 [list $jog_x $jog_y $jog_x $vss_top]
     via3 $jog_x $vss_top
 }
+
+# ------------------------------------------------------------------------------
+#  Channel placement, shared by the core and the pixel tile
+# ------------------------------------------------------------------------------
+
+# Twin shifters, mirrored about the gap between them. Their 5 V n-wells face
+# each other across it, so it is wider than the 2 um that they need. SW1 puts
+# its ground pin in the gap, and the LNA's input pin lies level with SW1's
+# output, so lna_in is a short straight run. The LNA overhangs the series
+# shifter, so both rise with a taller shifter. SW2 sits above the LNA's input
+# side. The positions that the wiring needs are set in the caller.
+proc place_channel {} {
+    global size pins
+    foreach name {series_x gap_mid sw1_x sw1_y input_x input_y lna_x lna_y sw2_y} {
+        upvar 1 $name $name
+    }
+    set shifter_w [lindex $size(loirx_lshift) 0]
+    set series_x  [expr {2.0 + $shifter_w + 2.2}]
+    set gap_mid   [expr {2.0 + $shifter_w + 1.1}]
+    place loirx_lshift xls_shunt  2.0       7.0
+    place loirx_lshift xls_series $series_x 7.0 1
+
+    set shifter_top [expr {7.0 + [lindex $size(loirx_lshift) 1]}]
+    set sw1_y [expr {max(27.0, $shifter_top + 7.0)}]
+    set sw1_x [expr {$gap_mid - [lindex $pins(loirx_sw1,vss) 0]}]
+    place loirx_sw1 xsw1 $sw1_x $sw1_y
+    lassign [pin xsw1 lna_in] input_x input_y
+    set lna_x 22.0
+    set lna_y [expr {$input_y - [lindex $pins(loirx_lna,in) 1]}]
+    place loirx_lna xlna $lna_x $lna_y
+
+    set sw2_y [expr {$lna_y + [lindex $size(loirx_lna) 1] + 2.5}]
+    place loirx_sw2 xsw2 20.5 $sw2_y
+}
