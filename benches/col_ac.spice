@@ -39,7 +39,7 @@ vrow  row_off   0 0
 * Column, PMUTs and sampling load
 vsrc  vs 0 dc 0 ac 1
 xpmut vs inner0 inner1 inner2 inner3 inner4 inner5 inner6 inner7 0 col_electrodes
-xcol  vdd vddhv 0 inner0 inner1 inner2 inner3 inner4 inner5 inner6 inner7 out
+xcol  vdd vddhv 0 0 inner0 inner1 inner2 inner3 inner4 inner5 inner6 inner7 out
 +     row_sel0 row_off row_off row_off row_off row_off row_off row_off
 +     shunt_on series_on reset_on loirx_col
 cload out 0 1p

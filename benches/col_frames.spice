@@ -112,7 +112,8 @@ xelectrode6 vs6 inner6 outer6 0 loirx_pmut_electrodes
 xelectrode7 vs7 inner7 outer7 0 loirx_pmut_electrodes
 
 * Column and sampling load
-xcol vdd vddhv 0
+* pcom joins vss at the foot, with every PMUT's common electrode.
+xcol vdd vddhv 0 0
 + inner0 inner1 inner2 inner3 inner4 inner5 inner6 inner7 out
 + row_sel0 row_sel1 row_sel2 row_sel3 row_sel4 row_sel5 row_sel6 row_sel7
 + shunt_on series_on reset_on loirx_col

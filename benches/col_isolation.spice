@@ -68,7 +68,7 @@ xp4_ring p_neighbour inner4_ring vs4 col_pmut
 xp5_ring p_neighbour inner5_ring vs5 col_pmut
 xp6_ring p_neighbour inner6_ring vs6 col_pmut
 xp7_ring p_neighbour inner7_ring vs7 col_pmut
-xring vdd vddhv 0
+xring vdd vddhv 0 0
 + inner0_ring inner1_ring inner2_ring inner3_ring inner4_ring inner5_ring
 + inner6_ring inner7_ring out_ring
 + sel0_ring sel1_ring sel2_ring sel3_ring sel4_ring sel5_ring sel6_ring sel7_ring
@@ -87,7 +87,7 @@ xp4_quiet p_quiet    inner4_quiet vs4_quiet col_pmut
 xp5_quiet p_quiet    inner5_quiet vs5_quiet col_pmut
 xp6_quiet p_quiet    inner6_quiet vs6_quiet col_pmut
 xp7_quiet p_quiet    inner7_quiet vs7_quiet col_pmut
-xquiet vdd vddhv 0
+xquiet vdd vddhv 0 0
 + inner0_quiet inner1_quiet inner2_quiet inner3_quiet inner4_quiet
 + inner5_quiet inner6_quiet inner7_quiet out_quiet
 + sel0_quiet sel1_quiet sel2_quiet sel3_quiet sel4_quiet sel5_quiet sel6_quiet

@@ -46,16 +46,16 @@ vre   reset_closed 0 {vdd}
 * loop is probed before SW2 opens (_rs, series switch on) and in the burst
 * (_bu, shunt on). Each channel is a whole column with its own PMUTs and
 * sampling load.
-xgain_rs   vdd vddhv 0 in_grs0 in_grs1 in_grs2 in_grs3 in_grs4 in_grs5 in_grs6 in_grs7 out_grs
+xgain_rs   vdd vddhv 0 0 in_grs0 in_grs1 in_grs2 in_grs3 in_grs4 in_grs5 in_grs6 in_grs7 out_grs
 +          row_sel0 row_off row_off row_off row_off row_off row_off row_off
 +          shunt_on series_on reset_closed loirx_col
-xreturn_rs vdd vddhv 0 in_rrs0 in_rrs1 in_rrs2 in_rrs3 in_rrs4 in_rrs5 in_rrs6 in_rrs7 out_rrs
+xreturn_rs vdd vddhv 0 0 in_rrs0 in_rrs1 in_rrs2 in_rrs3 in_rrs4 in_rrs5 in_rrs6 in_rrs7 out_rrs
 +          row_sel0 row_off row_off row_off row_off row_off row_off row_off
 +          shunt_on series_on reset_closed loirx_col
-xgain_bu   vdd vddhv 0 in_gbu0 in_gbu1 in_gbu2 in_gbu3 in_gbu4 in_gbu5 in_gbu6 in_gbu7 out_gbu
+xgain_bu   vdd vddhv 0 0 in_gbu0 in_gbu1 in_gbu2 in_gbu3 in_gbu4 in_gbu5 in_gbu6 in_gbu7 out_gbu
 +          row_sel0 row_off row_off row_off row_off row_off row_off row_off
 +          shunt_burst series_burst reset_closed loirx_col
-xreturn_bu vdd vddhv 0 in_rbu0 in_rbu1 in_rbu2 in_rbu3 in_rbu4 in_rbu5 in_rbu6 in_rbu7 out_rbu
+xreturn_bu vdd vddhv 0 0 in_rbu0 in_rbu1 in_rbu2 in_rbu3 in_rbu4 in_rbu5 in_rbu6 in_rbu7 out_rbu
 +          row_sel0 row_off row_off row_off row_off row_off row_off row_off
 +          shunt_burst series_burst reset_closed loirx_col
 
@@ -70,7 +70,7 @@ cl_rbu out_rbu 0 1p
 
 * Reference bias
 * A further column in reset gives the trip point, which every drive sits on.
-xref   vdd vddhv 0 in_ref0 in_ref1 in_ref2 in_ref3 in_ref4 in_ref5 in_ref6 in_ref7 out_ref
+xref   vdd vddhv 0 0 in_ref0 in_ref1 in_ref2 in_ref3 in_ref4 in_ref5 in_ref6 in_ref7 out_ref
 +      row_sel0 row_off row_off row_off row_off row_off row_off row_off
 +      shunt_on series_on reset_closed loirx_col
 xe_ref 0 in_ref0 in_ref1 in_ref2 in_ref3 in_ref4 in_ref5 in_ref6 in_ref7 0 col_electrodes

@@ -40,7 +40,7 @@ vse   series_on 0 {vdd}
 vre   reset_on  0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 vrow0 row_sel0  0 {vdd}
 vrow  row_off   0 0
-xcol  vdd vddhv 0 inner0 inner1 inner2 inner3 inner4 inner5 inner6 inner7 out
+xcol  vdd vddhv 0 0 inner0 inner1 inner2 inner3 inner4 inner5 inner6 inner7 out
 +     row_sel0 row_off row_off row_off row_off row_off row_off row_off
 +     shunt_on series_on reset_on loirx_col
 xpmut 0 inner0 inner1 inner2 inner3 inner4 inner5 inner6 inner7 0 col_electrodes
@@ -55,7 +55,7 @@ vhv_s   vddhv_s     0 {vddhv}
 vsh_s   shunt_safe  0 {vdd}
 vse_s   series_safe 0 0
 vre_s   reset_safe  0 {vdd}
-xstby   vdd_s vddhv_s 0 in_s0 in_s1 in_s2 in_s3 in_s4 in_s5 in_s6 in_s7 out_s
+xstby   vdd_s vddhv_s 0 0 in_s0 in_s1 in_s2 in_s3 in_s4 in_s5 in_s6 in_s7 out_s
 +       row_off row_off row_off row_off row_off row_off row_off row_off
 +       shunt_safe series_safe reset_safe loirx_col
 xpmut_s 0 in_s0 in_s1 in_s2 in_s3 in_s4 in_s5 in_s6 in_s7 0 col_electrodes

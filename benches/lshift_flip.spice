@@ -18,7 +18,7 @@ rin   in_src in 1k
 * Both shifters drive SW1, as in the channel
 xls_series in ser_g ser_gb vdd vddhv 0 loirx_lshift
 xls_shunt  in shu_g shu_gb vdd vddhv 0 loirx_lshift
-xsw1 inner lna_in ser_g shu_g 0 loirx_sw1
+xsw1 inner lna_in ser_g shu_g 0 0 loirx_sw1
 xe   0 inner outer 0 loirx_pmut_electrodes
 rtx  outer 0 200
 clna lna_in 0 150f

@@ -73,6 +73,9 @@ foreach name $tracks {
     rect metal4 [expr {$x - $width / 2.0}] 0 [expr {$x + $width / 2.0}] $foot_h
 }
 
+# pcom's plate on down to the bottom edge
+rect metal5 [expr {$pcom_x - $pcom_w / 2.0}] 0 [expr {$pcom_x + $pcom_w / 2.0}] $foot_h
+
 # Buffer supplies on metal3 under the channel
 set buf_supply_w  0.8
 set buf_via_cuts  2
@@ -103,6 +106,7 @@ path metal2 [list $x $out_y $out_x $out_y]
 foreach name $tracks {
     tag metal4 $name $track($name) 0.3 1
 }
+tag metal5 pcom $pcom_x 0.3 1
 for {set k 0} {$k < 8} {incr k} {
     lassign [pin xpx$k inner] x y
     tag metal2 inner$k $x $y 1

@@ -40,6 +40,9 @@ set rail_w      1.0
 set strap_w     1.2
 set hv_strap_w  0.8
 
+# The shunt's source rises to the pcom plate right of the row_sel tracks.
+set pcom_via_x 17.3
+
 set lna_supply_w      0.8
 set lna_via_cuts      2
 set sw1_ground_w      0.8
@@ -78,7 +81,9 @@ set pgate_y [expr {$sw2_y + [lindex $size(loirx_sw2) 1] - 2.3}]
 place loirx_pgate xpgate $pgate_x $pgate_y
 set vdd_top [lindex [pin xpgate vdd] 1]
 set vss_top [expr {$vdd_top + 2.5}]
-set tile_h  [expr {$vdd_top + 5.0}]
+# The tile's height is the PMUT's pitch, so that a column's rails and col
+# have an array's length.
+set tile_h  80.0
 
 load $cell -silent
 
@@ -108,6 +113,7 @@ for {set k 0} {$k < 8} {incr k} {
     track [expr {$track_x + $k * $track_pitch}] $track_w
 }
 track $col_x $col_w
+rect metal5 [expr {$pcom_x - $pcom_w / 2.0}] 0 [expr {$pcom_x + $pcom_w / 2.0}] $tile_h
 
 # ------------------------------------------------------------------------------
 #  Supplies
@@ -139,6 +145,13 @@ foreach {track y} [list $vdd_x $vdd_top $vss_x $vss_top] {
 shifter_supplies [list vdd $vdd_rail vddhv $vddhv_rail vss $vss_rail] \
     $shifter_supply_w $shifter_via_cuts
 sw1_ground $vss_rail $vss_strap $sw1_ground_w $sw1_via_cuts
+
+# Shunt's source up to pcom, clear of the row_sel tracks
+lassign [pin xsw1 pcom] x y
+via2 $x $y
+run metal3 $x $y $pcom_via_x $y
+via3 $pcom_via_x $y
+via4 $pcom_via_x $y
 lna_ground $vss_strap $lna_supply_w $lna_via_cuts
 
 # LNA supply up to the header's vdd_lna strap
@@ -314,6 +327,7 @@ tag metal4 shunt_on  $shunt_on_x  0.3 1
 tag metal4 series_on $series_on_x 0.3 1
 tag metal4 reset_on  $reset_on_x  0.3 1
 tag metal4 col       $col_x       0.3 1
+tag metal5 pcom      $pcom_x      0.3 1
 tag metal3 row_sel   $track_x     $row_sel_y 1
 tag metal2 inner     0.3          $inner_y   1
 

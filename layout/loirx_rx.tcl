@@ -75,8 +75,13 @@ run metal4 0 $vss_top $core_w $vss_top $strap_w
 shifter_supplies [list vdd $vdd_rail vddhv $vddhv_rail vss $vss_rail] \
     $shifter_supply_w $shifter_via_cuts
 
-# SW1 grounds both rail and strap, the follower the strap alone
+# SW1 grounds both rail and strap, the follower the strap alone. The shunt's
+# source joins the ground at SW1's pins, since vss is the PMUT's common
+# electrode in a single channel.
 sw1_ground $vss_rail $vss_strap $sw1_ground_w $sw1_via_cuts
+lassign [pin xsw1 pcom] x1 y
+lassign [pin xsw1 vss] x2 -
+run metal2 $x1 $y $x2 $y
 lassign [pin xbuf vss] x y
 via2 $x $y $buf_via_cuts
 

@@ -63,13 +63,21 @@ foreach x [list [expr {$shunt_x - 4.2}] [expr {$shunt_x + 4.2}] \
 via1 $ground_x $rail_y
 rect metal2 [expr {$ground_x - 0.15}] 0 [expr {$ground_x + 0.15}] $rail_y
 
-# Shunt sources strapped to the ring in local interconnect
+# ------------------------------------------------------------------------------
+#  PMUT common
+# ------------------------------------------------------------------------------
+
+# The shunt's sources are not tied to the ring. They leave on metal2 to a pin
+# of their own beside the ground pin, so that a column can return them to
+# the PMUTs' common electrode and a single channel to vss.
+set common_y [expr {$shunt_y + 1.0}]
+set common_x [expr {$shunt_x + 4.29}]
 foreach side {-1 1} {
-    set inner [expr {$shunt_x + $side * 4.205}]
-    set outer [expr {$shunt_x + $side * 5.045}]
-    rect locali [expr {min($inner, $outer)}] [expr {$shunt_y - 0.3}] \
-                [expr {max($inner, $outer)}] [expr {$shunt_y + 0.3}]
+    via1 [expr {$shunt_x + $side * 4.29}] $common_y
 }
+rect metal2 [expr {$shunt_x - 4.44}] [expr {$common_y - 0.15}] \
+            [expr {$shunt_x + 4.44}] [expr {$common_y + 0.15}]
+rect metal2 [expr {$common_x - 0.15}] 0 [expr {$common_x + 0.15}] $common_y
 
 # ------------------------------------------------------------------------------
 #  PMUT node
@@ -108,6 +116,7 @@ pad lna_in [expr {$width - 0.3}]   $input_y
 pad ser_g  $series_x               0.30
 pad shu_g  $shunt_x                0.30
 pad vss    $ground_x               0.30
+pad pcom   $common_x               0.30
 
 # ------------------------------------------------------------------------------
 #  Output

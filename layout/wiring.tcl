@@ -13,6 +13,16 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # ------------------------------------------------------------------------------
+#  Column lines
+# ------------------------------------------------------------------------------
+
+# pcom, the PMUTs' common electrode, is a metal5 plate over the tile's tracks,
+# shifters and SW1, where the PMUT's common contact lands, and it runs on
+# down the column's foot. At 17.2 um it is 0.13 ohm a tile of 80 um.
+set pcom_x  9.6
+set pcom_w 17.2
+
+# ------------------------------------------------------------------------------
 #  Leaves and their pins
 # ------------------------------------------------------------------------------
 
@@ -95,6 +105,14 @@ proc via2 {x y {cuts 1}} {
 
 proc via3 {x y {cuts 1}} {
     via_array via3 metal3 metal4 $x $y $cuts
+}
+
+# One via4 cut. Magic's via4 area holds the metal4 enclosure, so it is drawn
+# 1.2 um square for the 0.8 um cut.
+proc via4 {x y} {
+    rect metal4 [expr {$x - 0.6}]  [expr {$y - 0.6}]  [expr {$x + 0.6}]  [expr {$y + 0.6}]
+    rect metal5 [expr {$x - 0.75}] [expr {$y - 0.75}] [expr {$x + 0.75}] [expr {$y + 0.75}]
+    rect via4   [expr {$x - 0.6}]  [expr {$y - 0.6}]  [expr {$x + 0.6}]  [expr {$y + 0.6}]
 }
 
 proc tag {layer name x y {port 0}} {

@@ -2,20 +2,20 @@
 *  loirx_col.spice    LOIRX column of eight pixels and one buffer
 * -----------------------------------------------------------------------------
 
-.subckt loirx_col vdd vddhv vss
+.subckt loirx_col vdd vddhv vss pcom
 + inner0 inner1 inner2 inner3 inner4 inner5 inner6 inner7 out
 + row_sel0 row_sel1 row_sel2 row_sel3 row_sel4 row_sel5 row_sel6 row_sel7
 + shunt_on series_on reset_on
 
 * Pixels, 0 at the far end of col
-xpx0 vdd vddhv vss inner0 col0 row_sel0 shunt_on series_on reset_on loirx_px
-xpx1 vdd vddhv vss inner1 col1 row_sel1 shunt_on series_on reset_on loirx_px
-xpx2 vdd vddhv vss inner2 col2 row_sel2 shunt_on series_on reset_on loirx_px
-xpx3 vdd vddhv vss inner3 col3 row_sel3 shunt_on series_on reset_on loirx_px
-xpx4 vdd vddhv vss inner4 col4 row_sel4 shunt_on series_on reset_on loirx_px
-xpx5 vdd vddhv vss inner5 col5 row_sel5 shunt_on series_on reset_on loirx_px
-xpx6 vdd vddhv vss inner6 col6 row_sel6 shunt_on series_on reset_on loirx_px
-xpx7 vdd vddhv vss inner7 col7 row_sel7 shunt_on series_on reset_on loirx_px
+xpx0 vdd vddhv vss pcom inner0 col0 row_sel0 shunt_on series_on reset_on loirx_px
+xpx1 vdd vddhv vss pcom inner1 col1 row_sel1 shunt_on series_on reset_on loirx_px
+xpx2 vdd vddhv vss pcom inner2 col2 row_sel2 shunt_on series_on reset_on loirx_px
+xpx3 vdd vddhv vss pcom inner3 col3 row_sel3 shunt_on series_on reset_on loirx_px
+xpx4 vdd vddhv vss pcom inner4 col4 row_sel4 shunt_on series_on reset_on loirx_px
+xpx5 vdd vddhv vss pcom inner5 col5 row_sel5 shunt_on series_on reset_on loirx_px
+xpx6 vdd vddhv vss pcom inner6 col6 row_sel6 shunt_on series_on reset_on loirx_px
+xpx7 vdd vddhv vss pcom inner7 col7 row_sel7 shunt_on series_on reset_on loirx_px
 
 * Estimated wire loads on col
 * One 80 um segment of metal2 a pixel, from each pixel to the next one down

@@ -9,7 +9,9 @@ xls_shunt  shunt_on  shu_g shu_gb vdd vddhv vss loirx_lshift
 xls_series series_on ser_g ser_gb vdd vddhv vss loirx_lshift
 
 * Signal path
-xsw1 inner  lna_in ser_g    shu_g vss loirx_sw1
+* The shunt returns to vss, which is the PMUT's common electrode in a single
+* channel, so its echo current closes under the core.
+xsw1 inner  lna_in ser_g    shu_g vss vss loirx_sw1
 xlna lna_in lna_out vdd     vss       loirx_lna
 xsw2 lna_in lna_out reset_on vdd vss  loirx_sw2
 xbuf lna_out out    vdd     vss       loirx_buf

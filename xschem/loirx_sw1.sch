@@ -13,6 +13,7 @@ C {devices/iopin.sym} 40 -360 0 0 {name=p2 lab=lna_in}
 C {devices/ipin.sym} 40 -320 0 0 {name=p3 lab=ser_g}
 C {devices/ipin.sym} 40 -280 0 0 {name=p4 lab=shu_g}
 C {devices/iopin.sym} 40 -240 0 0 {name=p5 lab=vss}
+C {devices/iopin.sym} 40 -200 0 0 {name=p6 lab=pcom}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -300 0 0 {name=Mseries
 W=16
@@ -53,7 +54,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l5 lab=pmut}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l6 lab=shu_g}
-C {devices/lab_pin.sym} 320 -70 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 320 -70 0 1 {name=l7 lab=pcom}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l8 lab=vss}
 T {Shunt 6/4 in two fingers, about 4 kohm with a 3.0 V gate.
 Its subthreshold current was the floating input's main leak:
@@ -61,4 +62,6 @@ Its subthreshold current was the floating input's main leak:
 point, a drift of about 1.7 mV/us at out. At 6/4 it leaks 0.7 pA.
 The burst's 32 V edges through 23 fF still leave the inner
 electrode above -0.6 V. The shared middle drain halves the
-junction on pmut.} 380 -140 0 0 0.3 0.3 {}
+junction on pmut. Its source is pcom, the PMUT's
+common electrode, so the echo current that it carries
+returns to the PMUT and not along vss. The body stays on vss.} 380 -140 0 0 0.3 0.3 {}

@@ -30,5 +30,8 @@ T {shu_g} -75 16 0 0 0.2 0.2 {}
 B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
 L 4 0 60 0 80 {}
 T {vss} 4 45 0 0 0.2 0.2 {}
+B 5 37.5 77.5 42.5 82.5 {name=pcom dir=inout}
+L 4 40 60 40 80 {}
+T {pcom} 44 45 0 0 0.2 0.2 {}
 T {@symname} -40 -80 0 0 0.25 0.25 {}
 T {@name} 85 -80 0 0 0.2 0.2 {}
