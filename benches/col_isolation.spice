@@ -1,106 +1,146 @@
 * -----------------------------------------------------------------------------
-*  col_isolation.spice    Output from ringing pixels that are not selected
+*  col_isolation.spice    Far pixel's isolation with the rails' resistance
 * -----------------------------------------------------------------------------
 
-.include $ROOT/spice/loirx_px.spice
-.include $ROOT/spice/loirx_col.spice
-.include $ROOT/benches/pmut.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* Two columns, pixel 0 selected in both: the first returns every shunt and
+* PMUT to its tile's pcom, the second to its tile's vss. loirx.rails puts the
+* split columns below, with each rail's resistance between the tiles from
+* the drawn widths. The first run drives the selected source, the second
+* the seven others together and in phase, each at 1 V.
 
-* Two equal columns, pixel 0 selected in both
-* Only the first has ringing neighbours, so the difference of the two
-* outputs is their part alone, free of the drift and of the ring that SW2's
-* release starts on the selected PMUT.
+* Split column
 
-* Supplies
+* PMUT electrodes
+* The outer electrode's echo is taken equal and opposite to the inner's,
+* behind C_OUTER, because the bench model gives it no source of its own and
+* its current through the pulser is what flows along pcom. The pulser's
+* 200 ohm returns to its ground at the foot.
+.subckt rail_pmut source inner common
+c_inner  source       inner  262f
+e_outer  outer_source common source common -1
+c_outer  outer        outer_source 216f
+c_couple outer        inner  23f
+r_pulser outer        0      200
+.ends rail_pmut
+
+* Supplies and receive state
+* vss and pcom join at the foot, node 0.
 vdd   vdd       0 {vdd}
 vhv   vddhv     0 {vddhv}
-vlog  vdd_logic 0 {vdd}
+vsh   shunt_on  0 0
+vse   series_on 0 {vdd}
+vre   reset_on  0 0
+vrow0 row_sel0  0 {vdd}
+vrow  row_off   0 0
 
-* Receive state
-* Static controls through kit output cells, one set a column so that no
-* control line is shared. SW2 opens at 0.3 us.
-vlow   low   0 0
-vhigh  high  0 {vdd}
-vreset reset 0 pwl(0 {vdd} 0.3u {vdd} 0.302u 0)
+* Column with the common return
+xp vdd vddhv 0 0
++ inner_p0 inner_p1 inner_p2 inner_p3 inner_p4 inner_p5 inner_p6 inner_p7 out_p
++ row_sel0 row_off row_off row_off row_off row_off row_off row_off
++ shunt_on series_on reset_on
++ vdd_p0 vdd_p1 vdd_p2 vdd_p3 vdd_p4 vdd_p5 vdd_p6 vdd_p7
++ vss_p0 vss_p1 vss_p2 vss_p3 vss_p4 vss_p5 vss_p6 vss_p7
++ vddhv_p0 vddhv_p1 vddhv_p2 vddhv_p3 vddhv_p4 vddhv_p5 vddhv_p6 vddhv_p7
++ pcom_p0 pcom_p1 pcom_p2 pcom_p3 pcom_p4 pcom_p5 pcom_p6 pcom_p7
++ loirx_col_rails
+cload_p out_p 0 1p
+vs_p0 source_p0 pcom_p0 dc 0 ac 1
+vs_p1 source_p1 pcom_p1 dc 0 ac 0
+vs_p2 source_p2 pcom_p2 dc 0 ac 0
+vs_p3 source_p3 pcom_p3 dc 0 ac 0
+vs_p4 source_p4 pcom_p4 dc 0 ac 0
+vs_p5 source_p5 pcom_p5 dc 0 ac 0
+vs_p6 source_p6 pcom_p6 dc 0 ac 0
+vs_p7 source_p7 pcom_p7 dc 0 ac 0
+xe_p0 source_p0 inner_p0 pcom_p0 rail_pmut
+xe_p1 source_p1 inner_p1 pcom_p1 rail_pmut
+xe_p2 source_p2 inner_p2 pcom_p2 rail_pmut
+xe_p3 source_p3 inner_p3 pcom_p3 rail_pmut
+xe_p4 source_p4 inner_p4 pcom_p4 rail_pmut
+xe_p5 source_p5 inner_p5 pcom_p5 rail_pmut
+xe_p6 source_p6 inner_p6 pcom_p6 rail_pmut
+xe_p7 source_p7 inner_p7 pcom_p7 rail_pmut
 
-.subckt col_controls low high reset vdd_logic
-+ shunt_on series_on reset_on row_sel0 row_sel1 row_sel2 row_sel3 row_sel4
-+ row_sel5 row_sel6 row_sel7
-xo_shunt  low   0 0 vdd_logic vdd_logic shunt_on  sky130_fd_sc_hd__buf_2
-xo_series high  0 0 vdd_logic vdd_logic series_on sky130_fd_sc_hd__buf_2
-xo_reset  reset 0 0 vdd_logic vdd_logic reset_on  sky130_fd_sc_hd__buf_2
-xo_sel0   high  0 0 vdd_logic vdd_logic row_sel0  sky130_fd_sc_hd__buf_2
-xo_sel1   low   0 0 vdd_logic vdd_logic row_sel1  sky130_fd_sc_hd__buf_2
-xo_sel2   low   0 0 vdd_logic vdd_logic row_sel2  sky130_fd_sc_hd__buf_2
-xo_sel3   low   0 0 vdd_logic vdd_logic row_sel3  sky130_fd_sc_hd__buf_2
-xo_sel4   low   0 0 vdd_logic vdd_logic row_sel4  sky130_fd_sc_hd__buf_2
-xo_sel5   low   0 0 vdd_logic vdd_logic row_sel5  sky130_fd_sc_hd__buf_2
-xo_sel6   low   0 0 vdd_logic vdd_logic row_sel6  sky130_fd_sc_hd__buf_2
-xo_sel7   low   0 0 vdd_logic vdd_logic row_sel7  sky130_fd_sc_hd__buf_2
-.ends col_controls
+* Column with each tile's shunt and PMUT on its vss
+xv vdd vddhv 0 0
++ inner_v0 inner_v1 inner_v2 inner_v3 inner_v4 inner_v5 inner_v6 inner_v7 out_v
++ row_sel0 row_off row_off row_off row_off row_off row_off row_off
++ shunt_on series_on reset_on
++ vdd_v0 vdd_v1 vdd_v2 vdd_v3 vdd_v4 vdd_v5 vdd_v6 vdd_v7
++ vss_v0 vss_v1 vss_v2 vss_v3 vss_v4 vss_v5 vss_v6 vss_v7
++ vddhv_v0 vddhv_v1 vddhv_v2 vddhv_v3 vddhv_v4 vddhv_v5 vddhv_v6 vddhv_v7
++ pcom_v0 pcom_v1 pcom_v2 pcom_v3 pcom_v4 pcom_v5 pcom_v6 pcom_v7
++ loirx_col_vss
+cload_v out_v 0 1p
+vs_v0 source_v0 vss_v0 dc 0 ac 1
+vs_v1 source_v1 vss_v1 dc 0 ac 0
+vs_v2 source_v2 vss_v2 dc 0 ac 0
+vs_v3 source_v3 vss_v3 dc 0 ac 0
+vs_v4 source_v4 vss_v4 dc 0 ac 0
+vs_v5 source_v5 vss_v5 dc 0 ac 0
+vs_v6 source_v6 vss_v6 dc 0 ac 0
+vs_v7 source_v7 vss_v7 dc 0 ac 0
+xe_v0 source_v0 inner_v0 vss_v0 rail_pmut
+xe_v1 source_v1 inner_v1 vss_v1 rail_pmut
+xe_v2 source_v2 inner_v2 vss_v2 rail_pmut
+xe_v3 source_v3 inner_v3 vss_v3 rail_pmut
+xe_v4 source_v4 inner_v4 vss_v4 rail_pmut
+xe_v5 source_v5 inner_v5 vss_v5 rail_pmut
+xe_v6 source_v6 inner_v6 vss_v6 rail_pmut
+xe_v7 source_v7 inner_v7 vss_v7 rail_pmut
 
-* Echoes
-* 67 Pa peak-to-peak, four cycles at 2.4 MHz: on the neighbours from 1.0 us,
-* on the selected pixel from 3.5 us, when the neighbours' ring has died.
-bneighbour p_neighbour 0 v = (time >= 1.0u && time < 1.0u + 4 / 2.4meg)
-+ ? 33.5 * sin(2 * pi * 2.4meg * (time - 1.0u)) : 0
-bselected  p_selected  0 v = (time >= 3.5u && time < 3.5u + 4 / 2.4meg)
-+ ? 33.5 * sin(2 * pi * 2.4meg * (time - 3.5u)) : 0
-vquiet     p_quiet     0 0
-
-* PMUT with an idle pulser
-.subckt col_pmut p inner vs
-xmotion    p  inner outer vs 0 loirx_pmut_motion
-xelectrode vs inner outer 0    loirx_pmut_electrodes
-rpulser    outer 0 200
-.ends col_pmut
-
-* Column with ringing neighbours
-xc_ring low high reset vdd_logic
-+ shunt_ring series_ring reset_ring sel0_ring sel1_ring sel2_ring sel3_ring
-+ sel4_ring sel5_ring sel6_ring sel7_ring col_controls
-xp0_ring p_selected  inner0_ring vs0 col_pmut
-xp1_ring p_neighbour inner1_ring vs1 col_pmut
-xp2_ring p_neighbour inner2_ring vs2 col_pmut
-xp3_ring p_neighbour inner3_ring vs3 col_pmut
-xp4_ring p_neighbour inner4_ring vs4 col_pmut
-xp5_ring p_neighbour inner5_ring vs5 col_pmut
-xp6_ring p_neighbour inner6_ring vs6 col_pmut
-xp7_ring p_neighbour inner7_ring vs7 col_pmut
-xring vdd vddhv 0 0
-+ inner0_ring inner1_ring inner2_ring inner3_ring inner4_ring inner5_ring
-+ inner6_ring inner7_ring out_ring
-+ sel0_ring sel1_ring sel2_ring sel3_ring sel4_ring sel5_ring sel6_ring sel7_ring
-+ shunt_ring series_ring reset_ring loirx_col
-cload_ring out_ring 0 1p
-
-* Column with quiet neighbours
-xc_quiet low high reset vdd_logic
-+ shunt_quiet series_quiet reset_quiet sel0_quiet sel1_quiet sel2_quiet
-+ sel3_quiet sel4_quiet sel5_quiet sel6_quiet sel7_quiet col_controls
-xp0_quiet p_selected inner0_quiet vs0_quiet col_pmut
-xp1_quiet p_quiet    inner1_quiet vs1_quiet col_pmut
-xp2_quiet p_quiet    inner2_quiet vs2_quiet col_pmut
-xp3_quiet p_quiet    inner3_quiet vs3_quiet col_pmut
-xp4_quiet p_quiet    inner4_quiet vs4_quiet col_pmut
-xp5_quiet p_quiet    inner5_quiet vs5_quiet col_pmut
-xp6_quiet p_quiet    inner6_quiet vs6_quiet col_pmut
-xp7_quiet p_quiet    inner7_quiet vs7_quiet col_pmut
-xquiet vdd vddhv 0 0
-+ inner0_quiet inner1_quiet inner2_quiet inner3_quiet inner4_quiet
-+ inner5_quiet inner6_quiet inner7_quiet out_quiet
-+ sel0_quiet sel1_quiet sel2_quiet sel3_quiet sel4_quiet sel5_quiet sel6_quiet
-+ sel7_quiet shunt_quiet series_quiet reset_quiet loirx_col
-cload_quiet out_quiet 0 1p
+* Floating-input holds, as in the column's ac bench
+lhold_p xp.xpx0_lna_in hold_p 1G
+ehold_p hold_p trip_p xp.xpx0_lna_out 0 1
+vtrip_p trip_p 0 dc 0
+lhold_v xv.xpx0_lna_in hold_v 1G
+ehold_v hold_v trip_v xv.xpx0_lna_out 0 1
+vtrip_v trip_v 0 dc 0
 
 .control
-save v(vs0) v(vs1) v(vs2) v(vs3) v(vs4) v(vs5) v(vs6) v(vs7) v(out_ring) v(out_quiet)
-tran 0.5n 5.5u 0 2n
-rusage trantime
+op
+let trip_p = v(xp.xpx0_lna_in)
+let trip_v = v(xv.xpx0_lna_in)
+set trip_p = $&trip_p
+set trip_v = $&trip_v
+alter @ehold_p[gain] = 0
+alter @ehold_v[gain] = 0
+alter vtrip_p dc = $trip_p
+alter vtrip_v dc = $trip_v
+op
+let bias_error_mv = 1e3 * max(abs(v(xp.xpx0_lna_out) - v(xp.xpx0_lna_in)), abs(v(xv.xpx0_lna_out) - v(xv.xpx0_lna_in)))
+let vdd_drop_mv = 1e3 * (v(vdd) - v(vdd_p0))
+let vss_rise_mv = 1e3 * v(vss_p0)
+let pcom_rise_uv = 1e6 * v(pcom_p0)
+print bias_error_mv vdd_drop_mv vss_rise_mv pcom_rise_uv
 
-set wr_singlescale
-set wr_vecnames
-wrdata col_isolation.txt v(vs0) v(vs1) v(vs2) v(vs3) v(vs4) v(vs5) v(vs6) v(vs7) v(out_ring) v(out_quiet)
+* Selected source
+ac lin 3 2.3meg 2.5meg
+meas ac gain_pcom_db find vdb(out_p) at=2.4meg
+meas ac gain_vss_db find vdb(out_v) at=2.4meg
+
+* The seven other sources
+alter @vs_p0[acmag] = 0
+alter @vs_v0[acmag] = 0
+alter @vs_p1[acmag] = 1
+alter @vs_p2[acmag] = 1
+alter @vs_p3[acmag] = 1
+alter @vs_p4[acmag] = 1
+alter @vs_p5[acmag] = 1
+alter @vs_p6[acmag] = 1
+alter @vs_p7[acmag] = 1
+alter @vs_v1[acmag] = 1
+alter @vs_v2[acmag] = 1
+alter @vs_v3[acmag] = 1
+alter @vs_v4[acmag] = 1
+alter @vs_v5[acmag] = 1
+alter @vs_v6[acmag] = 1
+alter @vs_v7[acmag] = 1
+ac lin 3 2.3meg 2.5meg
+meas ac leak_pcom_db find vdb(out_p) at=2.4meg
+meas ac leak_vss_db find vdb(out_v) at=2.4meg
+meas ac pcom_far_db find vdb(pcom_p0) at=2.4meg
+meas ac vss_far_db find vdb(vss_v0) at=2.4meg
+print gain_pcom_db gain_vss_db leak_pcom_db leak_vss_db pcom_far_db vss_far_db
 .endc
 .end
