@@ -51,14 +51,18 @@ build/layout/loirx_col.gds: $(LAYOUTS) layout/shapes.tcl layout/wiring.tcl
 	@test -s build/layout/loirx_rx.gds || { echo "magic wrote no core layout"; exit 1; }
 	@test -s $@ || { echo "magic wrote no column layout"; exit 1; }
 
-# Abstracts of the core and the column for integration. The layout rule
-# builds every cell in one run, so each abstract follows the layout target,
-# not a file of it.
-build/lef/%.lef: layout
+# Abstracts of the core and the column for integration: every metal blocked
+# over the whole block but at the pins, supply pins at the block's edge. The
+# layout rule builds every cell in one run, so each abstract follows the
+# layout target, not a file of it. The core's abstract is also committed as
+# lef/loirx_rx.lef, which must equal the one built here.
+build/lef/%.lef: layout layout/lef.tcl
 	@mkdir -p build/lef
-	printf 'load $*\nlef write ../lef/$*.lef -pinonly\nquit -noprompt\n' > build/lef/$*.tcl
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../lef/$*.tcl \
+	rm -f $@
+	cd build/layout && LEF_CELL=$* LEF_FILE=../lef/$*.lef \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lef.tcl \
 	    > ../lef/$*.log 2>&1 || { tail -20 ../lef/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no abstract of $*"; exit 1; }
 
 # Schematic of the core for LVS: the channel with its leaves, no ideal parts
 build/lvs/loirx_rx.spice: spice/loirx_rx.spice $(NETLISTS)
@@ -125,17 +129,25 @@ datasheet: all
 # signoff sim exits 1 where a row is missed, which the table must show, so
 # each log is kept and a run with no figures fails in the table script.
 
-comma     := ,
-CROSSINGS  = ss_cold,fs_hot_hv_low,ff_hot_vdd_low,ff_hot_rc_high,ss_hot_rc_low,sf_cold_rc_low
-CROSSED    = ac,noise,echo,lna_open,sw2_off,buf_follow,lshift_flip
+comma       := ,
+CROSSINGS    = ss_cold,fs_hot_hv_low,ff_hot_vdd_low,ff_hot_rc_high,ss_hot_rc_low,sf_cold_rc_low,ff_cold
+CROSSED      = ac,noise,echo,loop,lna_open,sw2_off,buf_follow,lshift_flip
+COL_CROSSED  = col_ac,col_loop,col_noise
 
 crossings: all
-	@mkdir -p build/crossings
+	@mkdir -p build/crossings build/col_crossings
 	for bench in $(subst $(comma), ,$(CROSSED)); do \
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) \
 	        > build/crossings/$$bench.txt 2>&1; \
 	done
 	$(PYTHON) -m loirx.crossings build/crossings $(CROSSED) $(CROSSINGS) doc/crossings.rst
+	for bench in $(subst $(comma), ,$(COL_CROSSED)); do \
+	    signoff sim benches/col_crossings.toml $$bench --corner $(CROSSINGS) \
+	        > build/col_crossings/$$bench.txt 2>&1; \
+	done
+	$(PYTHON) -m loirx.crossings build/col_crossings $(COL_CROSSED) $(CROSSINGS) \
+	    doc/col_crossings.rst --config benches/col_crossings.toml \
+	    --title "Column corner crossings"
 
 test:
 	$(PYTHON) -m pytest -q tests

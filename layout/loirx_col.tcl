@@ -95,9 +95,11 @@ via3 $col_x $y
 via2 $col_x $y
 path metal2 [list $x $y $col_x $y]
 
-lassign [pin xbuf out] x out_y
+# out runs down to the bottom edge, where the sampling load is reached.
+lassign [pin xbuf out] x y
 set out_x [expr {$x - 2.0}]
-path metal2 [list $x $out_y $out_x $out_y]
+set out_y 0.3
+path metal2 [list $x $y $out_x $y $out_x $out_y]
 
 # ------------------------------------------------------------------------------
 #  Labels

@@ -10,6 +10,7 @@ module loirx_col (
     inout  wire vdd,
     inout  wire vddhv,
     inout  wire vss,
+    inout  wire pcom,
     inout  wire inner0,
     inout  wire inner1,
     inout  wire inner2,
