@@ -406,6 +406,98 @@ def column_rows(channel, column, lengths=COLUMN_LENGTHS):
             for pixels in lengths]
 
 
+# Return rail of the PMUTs' common
+C_OUTER     = 216e-15         # F
+PULSER_OHM  = 200.0
+RAIL_RULE   = (60.0, 128)     # dB of isolation at this many pixels
+
+
+def echo_current(capacitance, series_ohm=0.0, frequency=F0):
+    """Current per volt of a source behind a capacitance into a resistance, A/V."""
+    for name, value in (("capacitance", capacitance), ("series_ohm", series_ohm),
+                        ("frequency", frequency)):
+        if (isinstance(value, bool) or not isinstance(value, (int, float))
+                or not math.isfinite(value) or value < 0):
+            raise MeasureError(f"echo current with {name} = {value!r}")
+    admittance = 2j * math.pi * frequency * capacitance
+    return abs(admittance / (1 + admittance * series_ohm))
+
+
+# Outer electrode's echo current, a volt behind C_OUTER into the pulser's
+# 200 ohm at the foot (3.26 uA/V). pmut.spice gives the outer electrode no
+# source of its own, so its benches carry none of this current on pcom.
+OUTER_ECHO = echo_current(C_OUTER, PULSER_OHM)
+
+# Inner electrode's echo current through C_INNER and the on shunt (3.95 uA/V).
+# With the shunts on vss and the PMUTs' common at the foot, it crosses vss.
+INNER_ECHO = echo_current(C_INNER)
+
+RETURNS = {"pcom": OUTER_ECHO, "vss": INNER_ECHO}
+
+
+def check_pixels(pixels):
+    if isinstance(pixels, bool) or not isinstance(pixels, int) or pixels < 1:
+        raise MeasureError(f"a column of {pixels!r} pixels")
+    return pixels
+
+
+def check_ohm(ohm_per_tile):
+    if (isinstance(ohm_per_tile, bool) or not isinstance(ohm_per_tile, (int, float))
+            or not math.isfinite(ohm_per_tile) or ohm_per_tile <= 0):
+        raise MeasureError(f"rail resistance of {ohm_per_tile!r} ohm a tile")
+    return float(ohm_per_tile)
+
+
+def return_current(path):
+    if path not in RETURNS:
+        raise MeasureError(f"no return path '{path}' ({', '.join(RETURNS)})")
+    return RETURNS[path]
+
+
+def rail_lift(ohm_per_tile, currents):
+    """Far pixel's rail voltage from its neighbours' currents, V.
+
+    currents[k - 1] belongs to pixel k, counted from the far pixel 0 towards
+    the foot. Its current crosses the N - k tiles from pixel k to the foot,
+    every one of which pixel 0's return shares.
+    """
+    ohm = check_ohm(ohm_per_tile)
+    try:
+        values = [float(current) for current in currents]
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"rail currents are not numbers ({error})") from error
+    if not all(math.isfinite(value) and value >= 0 for value in values):
+        raise MeasureError("a rail current is negative or not finite")
+    pixels = len(values) + 1
+    return ohm * sum(current * (pixels - k) for k, current in enumerate(values, 1))
+
+
+def rail_isolation_db(pixels, ohm_per_tile, path="pcom"):
+    """Far pixel's isolation from N - 1 equal neighbours, dB.
+
+    The rail's lift is in series with the selected PMUT's own source, so the
+    isolation is the lift per volt of each neighbour's source. A lone pixel
+    has no neighbour and gives infinity.
+    """
+    check_pixels(pixels)
+    lift = rail_lift(ohm_per_tile, [return_current(path)] * (pixels - 1))
+    if pixels == 1:
+        return math.inf
+    return -20 * math.log10(lift)
+
+
+def largest_ohm_per_tile(isolation_db, pixels, path="pcom"):
+    """Largest rail resistance a tile for a given isolation at N pixels."""
+    check_pixels(pixels)
+    if (isinstance(isolation_db, bool) or not isinstance(isolation_db, (int, float))
+            or not math.isfinite(isolation_db) or isolation_db <= 0):
+        raise MeasureError(f"isolation target of {isolation_db!r} dB")
+    if pixels == 1:
+        raise MeasureError("a lone pixel has no neighbour, so no rail limit")
+    shared = return_current(path) * pixels * (pixels - 1) / 2
+    return 10 ** (-isolation_db / 20) / shared
+
+
 def sweeps(channel):
     pressure_rows = [(pressure, echo_snr_db(channel, pressure),
                       echo_snr_db(channel, pressure, pmut_thermal=True))
