@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-#  col_echo.py    Echo, isolation and two-frame figures of the column
+#  col_echo.py    Echo, reset and two-frame figures of the column
 # -----------------------------------------------------------------------------
 
 import argparse
@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from loirx import measure
+from loirx import measure, startup
 
 # Frame timing
 BURST_FREQUENCY = 2.4e6
@@ -27,18 +27,32 @@ WAKE_BAND        = 10e-3
 TRIP_FROM_CYCLES = 64
 TRIP_TO_CYCLES   = 69
 
-# Isolation bench windows, as set in its deck
-NEIGHBOUR_ECHO = 1.0e-6
-SELECTED_ECHO  = 3.5e-6
-
 # Traces
 TX          = "v(tx)"
 OUT         = "v(out)"
 ROW_SELECT  = "v(row_sel0)"
 LNA_OUT     = "v(xcol.xpx0.lna_out)"
-OUT_RINGING = "v(out_ring)"
-OUT_QUIET   = "v(out_quiet)"
-NEIGHBOURS  = tuple(f"v(vs{k})" for k in range(1, 8))
+
+# Reset bench traces, pins in the order that the reset must take
+RESET       = "v(rst_n)"
+HIGH_RAIL   = "v(vddhv)"
+SERIES_GATE = "v(xcol.xpx0.ser_g)"
+SHUNT_GATE  = "v(xcol.xpx0.shu_g)"
+LNA_IN      = "v(xcol.xpx0.lna_in)"
+RESET_ORDER = (
+    ("series_off",  "v(series_on)", False),
+    ("shunt_on",    "v(shunt_on)",  True),
+    ("sw2_closed",  "v(reset_on)",  True),
+    ("row_release", "v(row_sel0)",  False),
+)
+
+# Both SW1 gates count as on above 0.5 V, under the 5 V devices' threshold
+# of about 0.8 V, so that weak conduction in the overlap counts too.
+SWITCH_THRESHOLD = 0.5
+
+# Each step of the reset must follow the one before by the level shifters'
+# delay budget at least, or the two count as out of order.
+ORDER_GAP = 20e-9
 
 
 def source(pixel):
@@ -163,39 +177,82 @@ def frames_figures(traces, level, pixels=(0, 3)):
     return result
 
 
-def isolation_figures(traces):
-    """Output from the ringing neighbours against the selected pixel's gain.
+def above_spans(time, value, level):
+    """Spans where value lies above level, with interpolated ends."""
+    above = value > level
+    edges = np.nonzero(above[:-1] != above[1:])[0]
+    fraction = (level - value[edges]) / (value[edges + 1] - value[edges])
+    crossings = time[edges] + fraction * (time[edges + 1] - time[edges])
+    bounds = list(crossings)
+    if above[0]:
+        bounds.insert(0, time[0])
+    if above[-1]:
+        bounds.append(time[-1])
+    return list(zip(bounds[0::2], bounds[1::2]))
 
-    The deck holds two equal columns, and only one has ringing neighbours,
-    so their difference is the neighbours' part of the output alone.
+
+def overlap_time(time, first, second, level):
+    """Time that both traces spend above level together."""
+    total = 0.0
+    for start, stop in above_spans(time, first, level):
+        for other_start, other_stop in above_spans(time, second, level):
+            total += max(0.0, min(stop, other_stop) - max(start, other_start))
+    return total
+
+
+def reset_figures(traces, level, threshold=SWITCH_THRESHOLD):
+    """Order, overlap and final state after rst_n falls in the receive window.
+
+    Event times are the pins' crossings of level after rst_n falls, and the
+    final state is read as the start-up bench reads it. The settling time
+    runs from the reset until both SW1 gates and lna_out less lna_in stay
+    within the start-up bench's bands of their final values.
     """
-    require(traces, (source(0), OUT_RINGING, OUT_QUIET) + NEIGHBOURS)
+    pins = tuple(pin for _, pin, _ in RESET_ORDER)
+    require(traces, (RESET, HIGH_RAIL, SERIES_GATE, SHUNT_GATE, LNA_IN, LNA_OUT) + pins)
     time = traces["time"]
+    reset = measure.first_crossing(time, traces[RESET], level, rising=False)
 
-    gain, _ = measure.echo_gain_db(
-        time, traces[source(0)], traces[OUT_RINGING], BURST_FREQUENCY,
-        SELECTED_ECHO, SELECTED_ECHO + BURST_SPAN, inverting=True)
+    result = {"overlap_ns": 1e9 * overlap_time(
+        time, traces[SERIES_GATE], traces[SHUNT_GATE], threshold)}
 
-    # The quietest neighbour's source sets the reference
-    window = (NEIGHBOUR_ECHO, NEIGHBOUR_ECHO + BURST_SPAN)
-    amplitudes = [measure.fit_tone(time, traces[name], BURST_FREQUENCY, *window)[0]
-                  for name in NEIGHBOURS]
-    neighbour = min(amplitudes)
-    if neighbour <= 0:
-        raise measure.MeasureError("no tone at the neighbours' sources")
+    after = time >= reset
+    if np.count_nonzero(after) < 2:
+        raise measure.MeasureError("the trace ends at the reset")
+    events = []
+    for name, pin, rising in RESET_ORDER:
+        try:
+            at = measure.first_crossing(time[after], traces[pin][after], level, rising)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{pin} after the reset: {error}") from error
+        result[f"{name}_ns"] = 1e9 * (at - reset)
+        events.append(at)
+    result["out_of_order"] = sum(
+        1 for early, late in zip(events, events[1:]) if late - early < ORDER_GAP)
 
-    leak = traces[OUT_RINGING] - traces[OUT_QUIET]
-    leaked, _, _, _ = measure.fit_tone(time, leak, BURST_FREQUENCY, *window)
-    # A leak below the fit's resolution would give an infinite figure
-    leaked = max(leaked, 1e-12)
-    crosstalk = 20 * math.log10(leaked / neighbour)
-    return {
-        "gain_db":      gain,
-        "crosstalk_db": crosstalk,
-        "leak_uv":      leaked * 1e6,
-        "neighbour_uv": neighbour * 1e6,
-        "isolation_db": gain - crosstalk,
-    }
+    # Final state, and settling from the reset
+    rail = startup.final_value(traces, HIGH_RAIL)
+    shunt = startup.final_value(traces, SHUNT_GATE)
+    series = startup.final_value(traces, SERIES_GATE)
+    lna_in = startup.final_value(traces, LNA_IN)
+    lna_out = startup.final_value(traces, LNA_OUT)
+    result["shu_g_drop_mv"] = 1e3 * abs(rail - shunt)
+    result["ser_g_mv"] = 1e3 * abs(series)
+    result["bias_error_mv"] = 1e3 * abs(lna_out - lna_in)
+    result["safe_state"] = int(
+        result["shu_g_drop_mv"] <= 1e3 * startup.SWITCH_GATE_LIMIT
+        and result["ser_g_mv"] <= 1e3 * startup.SWITCH_GATE_LIMIT
+        and result["bias_error_mv"] <= 1e3 * startup.BIAS_LIMIT)
+
+    # The LNA settles on its bias error, not on its nodes, since a pixel that
+    # is not selected has no supply and its lna_in drifts on leakage for
+    # microseconds with SW2 closed.
+    bias = traces[LNA_OUT] - traces[LNA_IN]
+    settle = max(startup.settle_time(time, traces[SERIES_GATE], reset, startup.BANDS["ser_g"]),
+                 startup.settle_time(time, traces[SHUNT_GATE], reset, startup.BANDS["shu_g"]),
+                 startup.settle_time(time, bias, reset, startup.BIAS_LIMIT))
+    result["settle_ns"] = 1e9 * settle
+    return result
 
 
 # CPU time from the run's log
@@ -218,7 +275,7 @@ def transient_seconds(path):
 BENCHES = {
     "echo":      ("col_echo.txt", lambda traces, level: echo_figures(traces, level)),
     "frames":    ("col_frames.txt", lambda traces, level: frames_figures(traces, level)),
-    "isolation": ("col_isolation.txt", lambda traces, level: isolation_figures(traces)),
+    "reset":     ("col_reset.txt", lambda traces, level: reset_figures(traces, level)),
 }
 
 
@@ -228,7 +285,7 @@ def main(argv=None):
     parser.add_argument("traces", nargs="?")
     parser.add_argument("--log", help="ngspice log with the transient's CPU time")
     parser.add_argument("--tx-level", type=float, default=0.9,
-                        help="threshold on v(tx) and v(row_sel0), V")
+                        help="threshold on the sequencer's pins, V")
     args = parser.parse_args(argv)
     default, compute = BENCHES[args.bench]
     path = args.traces or measure.run_folder_file(default)

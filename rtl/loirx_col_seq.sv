@@ -47,15 +47,40 @@ module loirx_col_seq #(
     logic [Width-1:0] count, count_next;
     logic             accept;
 
+    // Reset request
+    // rst_n clears tx and the series switch at once, since neither can harm
+    // the pixel on its own. The rest of the reset follows the clock: the
+    // request is caught, passed through two flops, and then closes the shunt,
+    // SW2 two cycles later and the row one cycle after that, so the series
+    // switch is off for at least two cycles before the shunt closes. With the
+    // clock stopped, the shunt, SW2 and the row keep their state until it
+    // runs again, because no step may overtake the one before it.
+    logic       caught;
+    logic [1:0] request;
+    logic [3:0] unwind, unwind_next;
+    logic       stop, closing, pending, close_sw2, release_row;
+
+    assign stop        = request[1];
+    assign closing     = stop || unwind[0];
+    assign pending     = caught || request[0] || closing;
+    assign close_sw2   = unwind[1];
+    assign release_row = unwind[2];
+    assign unwind_next = (stop || (unwind[0] && !unwind[3])) ? {unwind[2:0], 1'b1} : '0;
+
     // Frame counter
     // The frame stays busy for one cycle after the shunt closes, so the row is
     // released on its own edge with every frame signal already safe. A start
-    // while busy is ignored together with its address.
+    // while busy or closing is ignored together with its address. A start in
+    // the two cycles before a reset request arrives can still select a row,
+    // with tx and the series switch held off, and the reset then releases it.
     always_comb begin
         busy_next  = busy;
         count_next = count;
         accept     = 1'b0;
-        if (busy) begin
+        if (closing) begin
+            busy_next  = 1'b0;
+            count_next = '0;
+        end else if (busy) begin
             if (count == Width'(Release - 1)) begin
                 busy_next  = 1'b0;
                 count_next = '0;
@@ -80,7 +105,8 @@ module loirx_col_seq #(
     end
 
     always_comb begin
-        if (accept)         row_next = decoded;
+        if (closing)        row_next = release_row ? '0 : row_sel;
+        else if (accept)    row_next = decoded;
         else if (busy_next) row_next = row_sel;
         else                row_next = '0;
     end
@@ -93,35 +119,42 @@ module loirx_col_seq #(
 
     always_comb begin
         burst_count = count_next - Width'(BurstStart);
-        tx_next     = busy_next && count_next >= Width'(BurstStart)
+        tx_next     = !pending && busy_next && count_next >= Width'(BurstStart)
                       && count_next < Width'(BurstEnd)
                       && ((burst_count / Width'(HALF_PERIOD)) % 2 == 0);
-        shunt_next  = !(busy_next && count_next >= Width'(ShuntOff)
-                        && count_next < Width'(ShuntOn));
-        series_next = busy_next && count_next >= Width'(SeriesOn)
+        shunt_next  = closing || !(busy_next && count_next >= Width'(ShuntOff)
+                                   && count_next < Width'(ShuntOn));
+        series_next = !pending && busy_next && count_next >= Width'(SeriesOn)
                       && count_next < Width'(SeriesOff);
-        reset_next  = !(busy_next && count_next >= Width'(ResetOff)
-                        && count_next < Width'(ResetOn));
+        if (closing) reset_next = reset_on || close_sw2;
+        else         reset_next = !(busy_next && count_next >= Width'(ResetOff)
+                                    && count_next < Width'(ResetOn));
     end
 
+    // Registers
+    // Only tx, the series switch and the catch flop see rst_n directly. The
+    // others reach the reset state through the order above, within six
+    // clock edges of rst_n falling, from any state.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            busy      <= 1'b0;
-            count     <= '0;
+            caught    <= 1'b1;
             tx        <= 1'b0;
-            shunt_on  <= 1'b1;
             series_on <= 1'b0;
-            reset_on  <= 1'b1;
-            row_sel   <= '0;
         end else begin
-            busy      <= busy_next;
-            count     <= count_next;
+            caught    <= 1'b0;
             tx        <= tx_next;
-            shunt_on  <= shunt_next;
             series_on <= series_next;
-            reset_on  <= reset_next;
-            row_sel   <= row_next;
         end
+    end
+
+    always_ff @(posedge clk) begin
+        request  <= {request[0], caught};
+        unwind   <= unwind_next;
+        busy     <= busy_next;
+        count    <= count_next;
+        shunt_on <= shunt_next;
+        reset_on <= reset_next;
+        row_sel  <= row_next;
     end
 
 endmodule

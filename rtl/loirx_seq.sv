@@ -37,13 +37,37 @@ module loirx_seq #(
     logic             busy, busy_next;
     logic [Width-1:0] count, count_next;
 
+    // Reset request
+    // rst_n clears tx and the series switch at once, since neither can harm
+    // the channel on its own. The rest of the reset follows the clock: the
+    // request is caught, passed through two flops, and then closes the shunt
+    // and SW2 two cycles later, so the series switch is off for at least two
+    // cycles before the shunt closes. With the clock stopped, the shunt and
+    // SW2 keep their state until it runs again, because no step may overtake
+    // the one before it.
+    logic       caught;
+    logic [1:0] request;
+    logic [2:0] unwind, unwind_next;
+    logic       stop, closing, pending, close_sw2;
+
+    assign stop        = request[1];
+    assign closing     = stop || unwind[0];
+    assign pending     = caught || request[0] || closing;
+    assign close_sw2   = unwind[1];
+    assign unwind_next = (stop || (unwind[0] && !unwind[2])) ? {unwind[1:0], 1'b1} : '0;
+
     // Frame counter
-    // A start while busy is ignored, and a start on the last cycle waits for
-    // the next idle cycle, so frames never overlap.
+    // A start while busy or closing is ignored, and a start on the last cycle
+    // waits for the next idle cycle, so frames never overlap. A start in the
+    // two cycles before a reset request arrives is dropped by the reset with
+    // tx and the series switch held off.
     always_comb begin
         busy_next  = busy;
         count_next = count;
-        if (busy) begin
+        if (closing) begin
+            busy_next  = 1'b0;
+            count_next = '0;
+        end else if (busy) begin
             if (count == Width'(FrameEnd - 1)) begin
                 busy_next  = 1'b0;
                 count_next = '0;
@@ -62,31 +86,39 @@ module loirx_seq #(
     logic tx_next, shunt_next, series_next, reset_next;
 
     always_comb begin
-        tx_next     = busy_next && (count_next < Width'(BurstEnd))
+        tx_next     = !pending && busy_next && (count_next < Width'(BurstEnd))
                       && ((count_next / Width'(HALF_PERIOD)) % 2 == 0);
-        shunt_next  = !(busy_next && count_next >= Width'(ShuntOff));
-        series_next = busy_next && count_next >= Width'(SeriesOn)
+        shunt_next  = closing || !(busy_next && count_next >= Width'(ShuntOff));
+        series_next = !pending && busy_next && count_next >= Width'(SeriesOn)
                       && count_next < Width'(SeriesOff);
-        reset_next  = !(busy_next && count_next >= Width'(ResetOff)
-                        && count_next < Width'(ResetOn));
+        if (closing) reset_next = reset_on || close_sw2;
+        else         reset_next = !(busy_next && count_next >= Width'(ResetOff)
+                                    && count_next < Width'(ResetOn));
     end
 
+    // Registers
+    // Only tx, the series switch and the catch flop see rst_n directly. The
+    // others reach the reset state through the order above, within five
+    // clock edges of rst_n falling, from any state.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            busy      <= 1'b0;
-            count     <= '0;
+            caught    <= 1'b1;
             tx        <= 1'b0;
-            shunt_on  <= 1'b1;
             series_on <= 1'b0;
-            reset_on  <= 1'b1;
         end else begin
-            busy      <= busy_next;
-            count     <= count_next;
+            caught    <= 1'b0;
             tx        <= tx_next;
-            shunt_on  <= shunt_next;
             series_on <= series_next;
-            reset_on  <= reset_next;
         end
+    end
+
+    always_ff @(posedge clk) begin
+        request  <= {request[0], caught};
+        unwind   <= unwind_next;
+        busy     <= busy_next;
+        count    <= count_next;
+        shunt_on <= shunt_next;
+        reset_on <= reset_next;
     end
 
 endmodule

@@ -48,8 +48,14 @@ module loirx_col_seq_reset_tb;
 
     initial begin
         // Reset in mid-cycle, before any clock edge, with start and row unknown
+        // Only tx and the series switch clear at once. The shunt, SW2 and the
+        // row select follow the clock and are known from its sixth edge.
         #(Period / 4) rst_n = 1'b0;
-        #1 sample("just after reset");
+        #1 begin
+            check_known("tx", tx, "just after reset");
+            check_known("series_on", series_on, "just after reset");
+        end
+        repeat (6) @(negedge clk);
 
         // Clock edges during reset
         repeat (8) begin

@@ -25,6 +25,7 @@ module loirx_col_seq_tb;
     localparam int  Release     = Wake + RowOff;
 
     logic       clk   = 1'b0;
+    bit         clock_running = 1'b1;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
     logic [2:0] row   = 3'd0;
@@ -41,6 +42,15 @@ module loirx_col_seq_tb;
     int       frames    = 0;
     event     frame_done;
 
+    // Reset window of the model
+    // After rst_n falls the outputs are compared only against the order
+    // that the reset must take. The sequencer takes a start again once rst_n
+    // has been high for four edges and seven edges have passed since it fell.
+    bit       resetting    = 1'b1;
+    int       reset_edges  = 0;
+    int       free_edges   = 0;
+    realtime  reset_fall_at;
+
     loirx_col_seq dut (
         .clk       (clk),
         .rst_n     (rst_n),
@@ -53,7 +63,7 @@ module loirx_col_seq_tb;
         .row_sel   (row_sel)
     );
 
-    always #(Period / 2) clk = ~clk;
+    always #(Period / 2) if (clock_running || clk) clk = ~clk;
 
     // Check bookkeeping
     task automatic check(input bit ok, input string what);
@@ -78,10 +88,20 @@ module loirx_col_seq_tb;
     // The frame runs from the accepted start to Release, the first idle cycle,
     // and a start is taken only on an edge that finds the model idle. The row
     // is read on that edge and nowhere else.
-    always @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            active = 1'b0;
-            cycle  = 0;
+    always @(negedge rst_n) begin
+        resetting     = 1'b1;
+        reset_edges   = 0;
+        free_edges    = 0;
+        reset_fall_at = $realtime;
+        active        = 1'b0;
+        cycle         = 0;
+    end
+
+    always @(posedge clk) begin
+        if (resetting) begin
+            reset_edges++;
+            if (rst_n) free_edges++;
+            if (free_edges >= 4 && reset_edges >= 7) resetting = 1'b0;
         end else if (active) begin
             cycle++;
             if (cycle == Release) begin
@@ -128,36 +148,33 @@ module loirx_col_seq_tb;
 
     // Output comparison, every cycle
     // row_sel may change only between two samples that both find the frame
-    // signals safe, since the pixel gates its switches with it. An
-    // asynchronous reset is exempt, because it clears everything at once.
+    // signals safe, since the pixel gates its switches with it. This holds
+    // through a reset too, and only the unknown state at power-up is exempt.
     logic [7:0] last_row_sel = 8'd0;
     bit         last_safe    = 1'b1;
-    bit         reset_seen   = 1'b0;
-
-    always @(negedge rst_n) reset_seen = 1'b1;
 
     always @(negedge clk) begin
-        check_output("tx", tx, expected_tx());
-        check_output("shunt_on", shunt_on, expected_shunt());
-        check_output("series_on", series_on, expected_series());
-        check_output("reset_on", reset_on, expected_reset());
+        if (!resetting) begin
+            check_output("tx", tx, expected_tx());
+            check_output("shunt_on", shunt_on, expected_shunt());
+            check_output("series_on", series_on, expected_series());
+            check_output("reset_on", reset_on, expected_reset());
+            check(row_sel === expected_row_sel(),
+                  $sformatf("row_sel is %b, expected %b (%s)", row_sel, expected_row_sel(),
+                            model_state()));
+            check(!$isunknown(row_sel) && $onehot0(row_sel),
+                  $sformatf("row_sel %b has more than one row", row_sel));
+        end
         check(!(shunt_on === 1'b1 && series_on === 1'b1), "shunt_on and series_on both high");
-
-        check(row_sel === expected_row_sel(),
-              $sformatf("row_sel is %b, expected %b (%s)", row_sel, expected_row_sel(),
-                        model_state()));
-        check(!$isunknown(row_sel) && $onehot0(row_sel),
-              $sformatf("row_sel %b has more than one row", row_sel));
         if (active)
             check($onehot(row_sel), $sformatf("row_sel %b is not one-hot in a frame", row_sel));
-        if (row_sel !== last_row_sel && !reset_seen)
+        if (row_sel !== last_row_sel && !$isunknown({row_sel, last_row_sel}))
             check(last_safe && frame_safe(),
                   $sformatf("row_sel %b to %b outside the safe state (%s)", last_row_sel,
                             row_sel, model_state()));
 
         last_row_sel = row_sel;
         last_safe    = frame_safe();
-        reset_seen   = !rst_n;
     end
 
     // Edge times of the current frame
@@ -191,6 +208,18 @@ module loirx_col_seq_tb;
     always @(posedge reset_on)  begin reset_rise  = $realtime; switch_edges++; end
     always @(negedge series_on) begin series_fall = $realtime; switch_edges++; end
     always @(posedge shunt_on)  begin shunt_rise  = $realtime; switch_edges++; end
+
+    // The shunt closes two cycles or more after the series switch opens,
+    // in a frame and in a reset, and the two are never high together even
+    // between clock edges.
+    always @(posedge shunt_on)
+        check($realtime - series_fall > 2 * Period - 0.1,
+              $sformatf("shunt closed %0.2f ns after the series switch opened",
+                        $realtime - series_fall));
+
+    always @(shunt_on or series_on)
+        if (shunt_on === 1'b1 && series_on === 1'b1)
+            check(1'b0, "shunt_on and series_on both high between clock edges");
 
     always @(row_sel) begin
         if (row_sel === 8'd0) row_off = $realtime;
@@ -303,8 +332,8 @@ module loirx_col_seq_tb;
     int       frames_before;
 
     initial begin
-        // Reset
-        idle(3);
+        // Reset from the unknown state at power-up
+        idle(8);
         check_safe("in reset");
         rst_n = 1'b1;
         idle(10);
@@ -364,34 +393,121 @@ module loirx_col_seq_tb;
         join
         idle(5);
 
-        // Reset in the wake interval, the burst, the receive window and the
-        // row release
-        reset_at(8, 3'd2);
-        reset_at(Wake + 17, 3'd6);
-        reset_at(Wake + 120, 3'd0);
-        reset_at(Release - 1, 3'd4);
+        // Reset in the wake interval, the burst, with the shunt open before
+        // the series switch closes, in the receive window, as SW2 closes and
+        // on the row release; then a one-cycle pulse and a 5 ns pulse in the
+        // receive window
+        reset_at(8, 3'd2, 8);
+        reset_at(Wake + 17, 3'd6, 8);
+        reset_at(Wake + ShuntOff + 1, 3'd1, 8);
+        reset_at(Wake + 120, 3'd0, 8);
+        reset_at(Wake + ResetOn, 3'd3, 8);
+        reset_at(Release - 1, 3'd4, 8);
+        reset_at(Wake + 121, 3'd5, 1);
+        reset_pulse_at(Wake + 122, 3'd7);
+
+        // Reset with the clock stopped in the receive window
+        reset_without_clock(Wake + 100, 3'd2);
 
         idle(5);
         finish();
     end
 
-    // Asynchronous reset in mid-cycle, with start high while it is held
-    task automatic reset_at(input int target, input bit [2:0] address);
+    // Order of a reset
+    // tx and the series switch fall with rst_n, and nothing else moves
+    // before a clock edge. The shunt closes on the third edge, SW2 on the
+    // fifth and the row is released on the sixth, each only if it is not
+    // already in its reset state.
+    logic [7:0] row_before;
+    logic       shunt_before, sw2_before;
+
+    task automatic assert_reset(input int target, input bit [2:0] address);
         pulse_start(address);
         wait_cycle(target - 1);
         @(posedge clk) #13;
-        rst_n = 1'b0;
-        #1 check_safe($sformatf("1 ns after reset at frame cycle %0d", target));
-        start = 1'b1;
-        row   = address + 3'd1;
-        idle(2);
-        start = 1'b0;
-        @(negedge clk) rst_n = 1'b1;
+        row_before   = row_sel;
+        shunt_before = shunt_on;
+        sw2_before   = reset_on;
+        rst_n        = 1'b0;
+        #1 check(tx === 1'b0 && series_on === 1'b0,
+                 $sformatf("tx %b series %b 1 ns after reset at frame cycle %0d",
+                           tx, series_on, target));
+        check(shunt_on === shunt_before && reset_on === sw2_before && row_sel === row_before,
+              $sformatf("shunt, SW2 or row_sel moved with rst_n at frame cycle %0d", target));
+    endtask
+
+    task automatic check_reset_order(input int target);
+        realtime edge_three;
+        edge_three = reset_fall_at - 13 + 3 * Period;
+        if (shunt_before !== 1'b1)
+            check(shunt_rise > edge_three - 1 && shunt_rise < edge_three + 1,
+                  $sformatf("shunt closed %0.2f ns after reset at frame cycle %0d",
+                            shunt_rise - reset_fall_at, target));
+        if (sw2_before !== 1'b1)
+            check(reset_rise > edge_three + 2 * Period - 1 && reset_rise < edge_three + 2 * Period + 1,
+                  $sformatf("SW2 closed %0.2f ns after reset at frame cycle %0d",
+                            reset_rise - reset_fall_at, target));
+        if (row_before !== 8'd0 && target != Release - 1)
+            check(row_off > edge_three + 3 * Period - 1 && row_off < edge_three + 3 * Period + 1,
+                  $sformatf("row released %0.2f ns after reset at frame cycle %0d",
+                            row_off - reset_fall_at, target));
+    endtask
+
+    task automatic after_reset(input bit [2:0] address);
         idle(10);
         check_safe("when idle after a reset in a frame");
-        pulse_start(address + 3'd1);
+        pulse_start(address);
         @(frame_done);
         idle(5);
+    endtask
+
+    // Reset held for a number of cycles, with start high during the first
+    // two. On the row release the frame ends on its own edge, which the
+    // start may then follow before the reset arrives.
+    task automatic reset_at(input int target, input bit [2:0] address, input int cycles);
+        assert_reset(target, address);
+        start = 1'b1;
+        row   = address + 3'd1;
+        idle(cycles < 2 ? cycles : 2);
+        start = 1'b0;
+        if (cycles > 2) idle(cycles - 2);
+        @(negedge clk) rst_n = 1'b1;
+        idle(8);
+        check_reset_order(target);
+        after_reset(address + 3'd1);
+    endtask
+
+    task automatic reset_pulse_at(input int target, input bit [2:0] address);
+        assert_reset(target, address);
+        #4 rst_n = 1'b1;
+        idle(8);
+        check_reset_order(target);
+        after_reset(address + 3'd2);
+    endtask
+
+    // With the clock stopped, rst_n clears tx and the series switch and the
+    // rest waits for the clock.
+    task automatic reset_without_clock(input int target, input bit [2:0] address);
+        pulse_start(address);
+        wait_cycle(target - 1);
+        @(posedge clk) #13;
+        clock_running = 1'b0;
+        #(Period);
+        row_before   = row_sel;
+        shunt_before = shunt_on;
+        sw2_before   = reset_on;
+        rst_n        = 1'b0;
+        reset_fall_at = $realtime;
+        #(20 * Period);
+        check(tx === 1'b0 && series_on === 1'b0 && shunt_on === shunt_before
+              && reset_on === sw2_before && row_sel === row_before,
+              $sformatf("with the clock stopped: tx %b series %b shunt %b SW2 %b row_sel %b",
+                        tx, series_on, shunt_on, reset_on, row_sel));
+        clock_running = 1'b1;
+        idle(8);
+        check_safe("8 cycles after the clock restarts in reset");
+        @(negedge clk) rst_n = 1'b1;
+        after_reset(address + 3'd1);
     endtask
 
 endmodule

@@ -20,6 +20,7 @@ module loirx_seq_tb;
     localparam real BurstMhz    = 2.4;
 
     logic clk   = 1'b0;
+    bit   clock_running = 1'b1;
     logic rst_n = 1'b0;
     logic start = 1'b0;
     logic tx, shunt_on, series_on, reset_on;
@@ -32,6 +33,15 @@ module loirx_seq_tb;
     int   cycle  = 0;
     event frame_done;
 
+    // Reset window of the model
+    // After rst_n falls the outputs are compared only against the order
+    // that the reset must take. The sequencer takes a start again once rst_n
+    // has been high for four edges and six edges have passed since it fell.
+    bit      resetting   = 1'b1;
+    int      reset_edges = 0;
+    int      free_edges  = 0;
+    realtime reset_fall_at;
+
     loirx_seq dut (
         .clk       (clk),
         .rst_n     (rst_n),
@@ -42,7 +52,7 @@ module loirx_seq_tb;
         .reset_on  (reset_on)
     );
 
-    always #(Period / 2) clk = ~clk;
+    always #(Period / 2) if (clock_running || clk) clk = ~clk;
 
     // Check bookkeeping
     task automatic check(input bit ok, input string what);
@@ -64,10 +74,20 @@ module loirx_seq_tb;
     // Reference model
     // The frame runs from cycle 0 to ShuntOn, the first idle cycle, and a start
     // is taken only on an edge that finds the model idle.
-    always @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            active = 1'b0;
-            cycle  = 0;
+    always @(negedge rst_n) begin
+        resetting     = 1'b1;
+        reset_edges   = 0;
+        free_edges    = 0;
+        reset_fall_at = $realtime;
+        active        = 1'b0;
+        cycle         = 0;
+    end
+
+    always @(posedge clk) begin
+        if (resetting) begin
+            reset_edges++;
+            if (rst_n) free_edges++;
+            if (free_edges >= 4 && reset_edges >= 6) resetting = 1'b0;
         end else if (active) begin
             cycle++;
             if (cycle == ShuntOn) begin
@@ -99,10 +119,12 @@ module loirx_seq_tb;
 
     // Output comparison, every cycle
     always @(negedge clk) begin
-        check_output("tx", tx, expected_tx());
-        check_output("shunt_on", shunt_on, expected_shunt());
-        check_output("series_on", series_on, expected_series());
-        check_output("reset_on", reset_on, expected_reset());
+        if (!resetting) begin
+            check_output("tx", tx, expected_tx());
+            check_output("shunt_on", shunt_on, expected_shunt());
+            check_output("series_on", series_on, expected_series());
+            check_output("reset_on", reset_on, expected_reset());
+        end
         check(!(shunt_on === 1'b1 && series_on === 1'b1), "shunt_on and series_on both high");
     end
 
@@ -135,6 +157,18 @@ module loirx_seq_tb;
     always @(posedge reset_on)  begin reset_rise  = $realtime; switch_edges++; end
     always @(negedge series_on) begin series_fall = $realtime; switch_edges++; end
     always @(posedge shunt_on)  begin shunt_rise  = $realtime; switch_edges++; end
+
+    // The shunt closes two cycles or more after the series switch opens,
+    // in a frame and in a reset, and the two are never high together even
+    // between clock edges.
+    always @(posedge shunt_on)
+        check($realtime - series_fall > 2 * Period - 0.1,
+              $sformatf("shunt closed %0.2f ns after the series switch opened",
+                        $realtime - series_fall));
+
+    always @(shunt_on or series_on)
+        if (shunt_on === 1'b1 && series_on === 1'b1)
+            check(1'b0, "shunt_on and series_on both high between clock edges");
 
     // Frame checks
     // Edge times are taken from the first tx rising edge, and each must fall
@@ -222,8 +256,8 @@ module loirx_seq_tb;
 
     // Tests
     initial begin
-        // Reset
-        idle(3);
+        // Reset from the unknown state at power-up
+        idle(8);
         check_safe("in reset");
         rst_n = 1'b1;
         idle(10);
@@ -274,30 +308,106 @@ module loirx_seq_tb;
         @(frame_done);
         idle(5);
 
-        // Reset in the burst and in the receive window
-        reset_at(17);
-        reset_at(120);
+        // Reset in the burst, with the shunt open before the series switch
+        // closes, in the receive window and as SW2 closes; then a one-cycle
+        // pulse and a 5 ns pulse in the receive window
+        reset_at(17, 8);
+        reset_at(ShuntOff + 1, 8);
+        reset_at(120, 8);
+        reset_at(ResetOn, 8);
+        reset_at(121, 1);
+        reset_pulse_at(122);
+
+        // Reset with the clock stopped in the receive window
+        reset_without_clock(100);
 
         idle(5);
         finish();
     end
 
-    // Asynchronous reset in mid-cycle, with start high while it is held
-    task automatic reset_at(input int target);
+    // Order of a reset
+    // tx and the series switch fall with rst_n, and nothing else moves
+    // before a clock edge. The shunt closes on the third edge and SW2 on the
+    // fifth, each only if it is not already in its reset state.
+    logic shunt_before, sw2_before;
+
+    task automatic assert_reset(input int target);
         pulse_start();
         wait_cycle(target - 1);
         @(posedge clk) #13;
-        rst_n = 1'b0;
-        #1 check_safe($sformatf("1 ns after reset at frame cycle %0d", target));
-        start = 1'b1;
-        idle(2);
-        start = 1'b0;
-        @(negedge clk) rst_n = 1'b1;
+        shunt_before = shunt_on;
+        sw2_before   = reset_on;
+        rst_n        = 1'b0;
+        #1 check(tx === 1'b0 && series_on === 1'b0,
+                 $sformatf("tx %b series %b 1 ns after reset at frame cycle %0d",
+                           tx, series_on, target));
+        check(shunt_on === shunt_before && reset_on === sw2_before,
+              $sformatf("shunt or SW2 moved with rst_n at frame cycle %0d", target));
+    endtask
+
+    task automatic check_reset_order(input int target);
+        realtime edge_three;
+        edge_three = reset_fall_at - 13 + 3 * Period;
+        if (shunt_before !== 1'b1)
+            check(shunt_rise > edge_three - 1 && shunt_rise < edge_three + 1,
+                  $sformatf("shunt closed %0.2f ns after reset at frame cycle %0d",
+                            shunt_rise - reset_fall_at, target));
+        if (sw2_before !== 1'b1)
+            check(reset_rise > edge_three + 2 * Period - 1 && reset_rise < edge_three + 2 * Period + 1,
+                  $sformatf("SW2 closed %0.2f ns after reset at frame cycle %0d",
+                            reset_rise - reset_fall_at, target));
+    endtask
+
+    task automatic after_reset();
         idle(10);
         check_safe("when idle after a reset in a frame");
         pulse_start();
         @(frame_done);
         idle(5);
+    endtask
+
+    // Reset held for a number of cycles, with start high during the first two
+    task automatic reset_at(input int target, input int cycles);
+        assert_reset(target);
+        start = 1'b1;
+        idle(cycles < 2 ? cycles : 2);
+        start = 1'b0;
+        if (cycles > 2) idle(cycles - 2);
+        @(negedge clk) rst_n = 1'b1;
+        idle(8);
+        check_reset_order(target);
+        after_reset();
+    endtask
+
+    task automatic reset_pulse_at(input int target);
+        assert_reset(target);
+        #4 rst_n = 1'b1;
+        idle(8);
+        check_reset_order(target);
+        after_reset();
+    endtask
+
+    // With the clock stopped, rst_n clears tx and the series switch and the
+    // rest waits for the clock.
+    task automatic reset_without_clock(input int target);
+        pulse_start();
+        wait_cycle(target - 1);
+        @(posedge clk) #13;
+        clock_running = 1'b0;
+        #(Period);
+        shunt_before = shunt_on;
+        sw2_before   = reset_on;
+        rst_n        = 1'b0;
+        #(20 * Period);
+        check(tx === 1'b0 && series_on === 1'b0 && shunt_on === shunt_before
+              && reset_on === sw2_before,
+              $sformatf("with the clock stopped: tx %b series %b shunt %b SW2 %b",
+                        tx, series_on, shunt_on, reset_on));
+        clock_running = 1'b1;
+        idle(8);
+        check_safe("8 cycles after the clock restarts in reset");
+        @(negedge clk) rst_n = 1'b1;
+        after_reset();
     endtask
 
 endmodule

@@ -178,53 +178,6 @@ def test_frames_without_the_second_source_fails(tmp_path):
 
 # Isolation
 
-def isolation_frame(path, quiet_pixel, leak=2e-6, gain_db=20.0):
-    time = uneven_time(5.5e-6, seed=4)
-    neighbour = (time > 1e-6) & (time < 1e-6 + 4 / F)
-    selected = (time > 3.5e-6) & (time < 3.5e-6 + 4 / F)
-    tone = np.sin(2 * math.pi * F * time)
-    columns = {"v(vs0)": 2e-4 * tone * selected}
-    for pixel in range(1, 8):
-        amplitude = 1e-4 if pixel == quiet_pixel else 2e-4
-        columns[f"v(vs{pixel})"] = amplitude * tone * neighbour
-
-    # Both outputs carry the same drift and the same selected echo
-    drift = 1.3 + 2e3 * time + 1e-3 * np.exp(-time / 0.3e-6)
-    common = drift + channel(time, columns["v(vs0)"], gain_db, 0.0)
-    columns["v(out_ring)"] = common + leak * tone * neighbour
-    columns["v(out_quiet)"] = common
-    return write(path, time, columns)
-
-
-@pytest.mark.parametrize("quiet_pixel", [1, 7])
-def test_isolation_against_the_quietest_neighbour(tmp_path, quiet_pixel):
-    path = isolation_frame(tmp_path / "col_isolation.txt", quiet_pixel)
-    result = col_echo.isolation_figures(measure.read_traces(path))
-    assert result["gain_db"] == pytest.approx(20.0, abs=0.05)
-    assert result["neighbour_uv"] == pytest.approx(100.0, rel=1e-3)
-    assert result["leak_uv"] == pytest.approx(2.0, rel=0.02)
-    # 2 uV from 100 uV is -34 dB, so 54 dB below a gain of 20 dB
-    assert result["isolation_db"] == pytest.approx(20.0 + 20 * math.log10(50), abs=0.2)
-
-
-def test_isolation_without_a_neighbour_trace_fails(tmp_path):
-    path = isolation_frame(tmp_path / "col_isolation.txt", 1)
-    traces = measure.read_traces(path)
-    del traces["v(vs5)"]
-    with pytest.raises(measure.MeasureError, match="vs5"):
-        col_echo.isolation_figures(traces)
-
-
-def test_isolation_without_neighbour_tones_fails(tmp_path):
-    path = isolation_frame(tmp_path / "col_isolation.txt", 1)
-    traces = measure.read_traces(path)
-    traces["v(vs2)"] = np.zeros_like(traces["time"])
-    with pytest.raises(measure.MeasureError, match="neighbours"):
-        col_echo.isolation_figures(traces)
-
-
-# CPU time
-
 def test_cpu_time_is_read_from_the_log():
     assert col_echo.transient_seconds(LOG) == pytest.approx(18.75)
 
@@ -251,3 +204,148 @@ def test_a_node_under_both_names_fails():
     traces = {"v(xcol.xpx0.lna_out)": np.ones(3), "v(xcol.xpx0_lna_out)": np.ones(3)}
     with pytest.raises(measure.MeasureError, match="both present"):
         col_echo.schematic_names(traces)
+
+
+# Reset in the receive window
+
+RESET_AT = 1.0e-6
+
+
+def ramp(time, start, span, low, high):
+    """A straight edge from low to high over span, starting at start."""
+    return low + (high - low) * np.clip((time - start) / span, 0.0, 1.0)
+
+
+def reset_frame(path, steps=(10e-9, 110e-9, 220e-9, 270e-9), gate_delay=5e-9, series_span=10e-9,
+                lna_tau=100e-9, shunt_end=3.28, series_end=0.01, bias_end=3e-3, drop=()):
+    """Pins and far-pixel nodes around a reset at 1 us.
+
+    steps are the series off, shunt on, SW2 closed and row release instants
+    after the reset. Each SW1 gate starts its swing gate_delay after its pin,
+    ser_g over series_span and shu_g over 10 ns. lna_out, 0.35 V above
+    lna_in, closes on it with lna_tau from SW2 and steps by bias_end at the
+    row release, where lna_in starts a slow drift of 20 mV/us.
+    """
+    time = uneven_time(3.0e-6, seed=5)
+    series, shunt, sw2, release = (RESET_AT + step for step in steps)
+    lna_in = 0.85 - 2e4 * np.clip(time - release, 0.0, None)
+    closing = np.exp(-np.clip(time - sw2, 0.0, None) / lna_tau)
+    lna_out = lna_in + 0.35 * closing + bias_end * (time > release)
+    columns = {
+        "v(vddhv)":             np.full_like(time, 3.3),
+        "v(rst_n)":             ramp(time, RESET_AT, 1e-9, 1.8, 0.0),
+        "v(series_on)":         ramp(time, series, 0.2e-9, 1.8, 0.0),
+        "v(shunt_on)":          ramp(time, shunt, 0.2e-9, 0.0, 1.8),
+        "v(reset_on)":          ramp(time, sw2, 0.2e-9, 0.0, 1.8),
+        "v(row_sel0)":          ramp(time, release, 0.2e-9, 1.8, 0.0),
+        "v(xcol.xpx0_ser_g)":   ramp(time, series + gate_delay, series_span, 3.3, series_end),
+        "v(xcol.xpx0_shu_g)":   ramp(time, shunt + gate_delay, 10e-9, 0.0, shunt_end),
+        "v(xcol.xpx0_lna_in)":  lna_in,
+        "v(xcol.xpx0_lna_out)": lna_out,
+    }
+    for name in drop:
+        del columns[name]
+    return write(path, time, columns)
+
+
+def reset_traces(path, **options):
+    return col_echo.schematic_names(measure.read_traces(reset_frame(path, **options)))
+
+
+def test_reset_in_order_has_no_overlap(tmp_path):
+    result = col_echo.reset_figures(reset_traces(tmp_path / "col_reset.txt"), 0.9)
+    assert result["overlap_ns"] == 0
+    assert result["out_of_order"] == 0
+    # rst_n crosses 0.9 V 0.5 ns into its fall, each pin 0.1 ns into its edge
+    for name, step in (("series_off", 10), ("shunt_on", 110), ("sw2_closed", 220),
+                       ("row_release", 270)):
+        assert result[f"{name}_ns"] == pytest.approx(step - 0.4, abs=1.5)
+
+    assert result["shu_g_drop_mv"] == pytest.approx(20.0, abs=0.1)
+    assert result["ser_g_mv"] == pytest.approx(10.0, abs=0.1)
+    assert result["bias_error_mv"] == pytest.approx(3.0, abs=0.05)
+    assert result["safe_state"] == 1
+
+    # lna_out less lna_in enters its 5 mV band 100 ns x ln(0.35 / 0.005)
+    # after SW2 closes, while lna_in itself never settles
+    assert result["settle_ns"] == pytest.approx(220 + 100 * math.log(70) - 0.5, abs=2)
+
+
+def test_reset_on_one_edge_overlaps_and_is_out_of_order(tmp_path):
+    # Both gates start together: ser_g stays above 0.5 V for 8.48 ns and
+    # shu_g is above it after 1.52 ns.
+    traces = reset_traces(tmp_path / "col_reset.txt", steps=(10e-9, 10e-9, 10e-9, 10e-9))
+    result = col_echo.reset_figures(traces, 0.9)
+    assert result["overlap_ns"] == pytest.approx(10 * (2.8 - 0.5) / 3.3, abs=0.2)
+    assert result["out_of_order"] == 3
+
+
+@pytest.mark.parametrize("steps, late", [
+    ((110e-9, 10e-9, 220e-9, 270e-9), 1),
+    ((10e-9, 220e-9, 110e-9, 270e-9), 1),
+    ((10e-9, 110e-9, 270e-9, 220e-9), 1),
+])
+def test_reset_steps_exchanged_are_out_of_order(tmp_path, steps, late):
+    result = col_echo.reset_figures(reset_traces(tmp_path / "col_reset.txt", steps=steps), 0.9)
+    assert result["out_of_order"] == late
+
+
+def test_shunt_closing_before_the_series_switch_opens_overlaps(tmp_path):
+    traces = reset_traces(tmp_path / "col_reset.txt", steps=(110e-9, 10e-9, 220e-9, 270e-9))
+    result = col_echo.reset_figures(traces, 0.9)
+    # shu_g is above 0.5 V from 16.52 ns, ser_g until 123.48 ns
+    assert result["overlap_ns"] == pytest.approx(123.485 - 16.515, abs=0.2)
+
+
+@pytest.mark.parametrize("series_span, slowest", [(10e-9, "lna"), (1e-6, "ser_g")])
+def test_reset_settling_is_the_slowest_node(tmp_path, series_span, slowest):
+    traces = reset_traces(tmp_path / "col_reset.txt", series_span=series_span)
+    result = col_echo.reset_figures(traces, 0.9)
+    if slowest == "lna":
+        expected = 220 + 100 * math.log(70) - 0.5
+    else:
+        # ser_g falls 3.29 V in 1 us from 15 ns after the reset, and is within
+        # 50 mV of its end 15.2 ns before the ramp ends
+        expected = 15 + 1000 * (1 - 0.05 / 3.29) - 0.5
+    assert result["settle_ns"] == pytest.approx(expected, abs=4)
+
+
+def test_reset_shunt_short_of_the_rail_is_not_safe(tmp_path):
+    traces = reset_traces(tmp_path / "col_reset.txt", shunt_end=3.2)
+    result = col_echo.reset_figures(traces, 0.9)
+    assert result["shu_g_drop_mv"] == pytest.approx(100.0, abs=0.1)
+    assert result["safe_state"] == 0
+
+
+def test_reset_bias_error_over_5_mv_is_not_safe(tmp_path):
+    traces = reset_traces(tmp_path / "col_reset.txt", bias_end=-8e-3)
+    result = col_echo.reset_figures(traces, 0.9)
+    assert result["bias_error_mv"] == pytest.approx(8.0, abs=0.05)
+    assert result["safe_state"] == 0
+
+
+def test_reset_without_the_shunt_gate_fails(tmp_path):
+    traces = reset_traces(tmp_path / "col_reset.txt", drop=("v(xcol.xpx0_shu_g)",))
+    with pytest.raises(measure.MeasureError, match="shu_g"):
+        col_echo.reset_figures(traces, 0.9)
+
+
+def test_reset_with_a_pin_that_never_moves_fails(tmp_path):
+    traces = reset_traces(tmp_path / "col_reset.txt")
+    traces["v(reset_on)"] = np.full_like(traces["time"], 1.8)
+    with pytest.raises(measure.MeasureError, match="reset_on"):
+        col_echo.reset_figures(traces, 0.9)
+
+
+def test_reset_command_fails_on_a_garbled_file():
+    assert col_echo.main(["reset", str(CASES / "col_reset_garbled.txt"),
+                          "--log", str(LOG)]) == 1
+
+
+def test_reset_command_prints_its_figures(tmp_path, capsys):
+    path = reset_frame(tmp_path / "col_reset.txt")
+    assert col_echo.main(["reset", str(path), "--log", str(LOG)]) == 0
+    printed = capsys.readouterr().out
+    assert "overlap_ns = 0\n" in printed
+    assert "safe_state = 1\n" in printed
+    assert "transient_cpu_s = 18.75" in printed
