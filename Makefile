@@ -121,6 +121,7 @@ datasheet: all
 	$(PYTHON) -m loirx.column build/signoff/loirx/spec/model/ss_hot/model_parameters.json \
 	    build/signoff/loirx_col/spec/col_ac/ss_hot/run.log --corner ss_hot \
 	    --table doc/column.rst --plot doc/column.png
+	$(PYTHON) -m loirx.column isolation --drawn --table doc/col_isolation.rst
 
 # ------------------------------------------------------------------------------
 #  Corner crossings, outside CI

@@ -14,7 +14,7 @@ import math
 import re
 import sys
 
-from loirx import model
+from loirx import model, rails
 from loirx.measure import MeasureError
 
 PIXELS = 8
@@ -117,7 +117,7 @@ def write_isolation_table(path, command, pcom_ohm, vss_ohm, rule_ohm, rows):
     ]
     if vss_ohm is not None:
         lines += [f"The last column is the fault case with the shunts on vss, at "
-                  f"{vss_ohm:g} ohm a tile."]
+                  f"{vss_ohm:g} ohm a tile, and the PMUTs' common returned at the foot."]
     lines += [
         "",
         ".. list-table:: Isolation against column length",
@@ -141,14 +141,22 @@ def write_isolation_table(path, command, pcom_ohm, vss_ohm, rule_ohm, rows):
 def isolation_main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m loirx.column isolation",
                                      description="Column isolation against its length")
-    parser.add_argument("--pcom-ohm", type=float, required=True,
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--pcom-ohm", type=float,
                         help="resistance of pcom a tile, ohm")
+    source.add_argument("--drawn", action="store_true",
+                        help="pcom and vss a tile as the layout scripts draw them")
     parser.add_argument("--vss-ohm", type=float,
                         help="resistance of vss a tile, for the shunts on vss")
     parser.add_argument("--table", required=True)
     args = parser.parse_args(argv)
     command = " ".join(["python3 -m loirx.column isolation"] + argv)
     try:
+        if args.drawn:
+            if args.vss_ohm is not None:
+                raise MeasureError("--drawn takes vss from the layout too")
+            drawn = rails.drawn_resistances()[0]
+            args.pcom_ohm, args.vss_ohm = drawn["pcom"][0], drawn["vss"][0]
         rule_ohm, rows = isolation_rows(args.pcom_ohm, args.vss_ohm)
         write_isolation_table(args.table, command, args.pcom_ohm, args.vss_ohm,
                               rule_ohm, rows)

@@ -425,7 +425,8 @@ def echo_current(capacitance, series_ohm=0.0, frequency=F0):
 
 # Outer electrode's echo current, a volt behind C_OUTER into the pulser's
 # 200 ohm at the foot (3.26 uA/V). pmut.spice gives the outer electrode no
-# source of its own, so its benches carry none of this current on pcom.
+# source of its own, so the isolation bench adds one, equal and opposite to
+# the inner electrode's, to carry this current on pcom.
 OUTER_ECHO = echo_current(C_OUTER, PULSER_OHM)
 
 # Inner electrode's echo current through C_INNER and the on shunt (3.95 uA/V).

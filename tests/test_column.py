@@ -8,7 +8,7 @@ import os
 import numpy as np
 import pytest
 
-from loirx import column, model
+from loirx import column, model, rails
 from loirx.measure import MeasureError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "column")
@@ -213,3 +213,19 @@ def test_isolation_command_needs_its_arguments(arguments):
     with pytest.raises(SystemExit) as raised:
         column.main(["isolation"] + arguments)
     assert raised.value.code == 2
+
+
+def test_isolation_table_from_the_drawn_rails(tmp_path):
+    table = tmp_path / "isolation.rst"
+    assert column.main(["isolation", "--drawn", "--table", str(table)]) == 0
+    drawn = rails.drawn_resistances()[0]
+    text = table.read_text()
+    assert f"{drawn['pcom'][0]:g} ohm of ``pcom`` a tile" in text
+    assert f"{drawn['vss'][0]:g} ohm a tile" in text
+
+
+def test_drawn_rails_with_a_given_vss_fail(tmp_path):
+    table = tmp_path / "isolation.rst"
+    assert column.main(["isolation", "--drawn", "--vss-ohm", "2.5",
+                        "--table", str(table)]) == 1
+    assert not table.exists()
