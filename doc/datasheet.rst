@@ -69,12 +69,12 @@ The core has the pins below, all labelled on metal in its top cell.
      - SW2 closed, from the sequencer
      - metal2
 
-The sequencer ``loirx_seq`` has the inputs ``clk`` (19.2 MHz), ``rst_n`` (asynchronous, active low) and ``start``, and drives ``tx`` to the pulser and the three switch controls above.
+The sequencer ``loirx_seq`` has the inputs ``clk`` (19.2 MHz), ``rst_n`` (active low) and ``start``, and drives ``tx`` to the pulser and the three switch controls above.
 
 3 Frame
 =======
 
-Reset and idle are the safe state: ``tx`` low, shunt on, series switch off and SW2 closed. A ``start`` pulse begins a frame, and a ``start`` during a frame is ignored. The events below are counted in clock cycles of 52.08 ns from the first rising edge of ``tx``.
+Idle is the safe state: ``tx`` low, shunt on, series switch off and SW2 closed. A ``start`` pulse begins a frame, and a ``start`` during a frame is ignored. A low ``rst_n`` turns ``tx`` and the series switch off at once, and the rest of the safe state follows the clock: the shunt closes on the third clock edge after ``rst_n`` falls and SW2 on the fifth, so the series switch is open for at least two cycles before the shunt closes. ``rst_n`` must therefore be held low for at least six clock cycles with the clock running, and at power-up the shunt and SW2 are unknown until then. With the clock stopped, a reset opens the series switch and stops the burst, and the other switches keep their state until the clock runs again. The events below are counted in clock cycles of 52.08 ns from the first rising edge of ``tx``.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ The echo of the specification arrives 5.84 us after the burst starts.
 4 Electrical characteristics
 ============================
 
-The table below gives each row of the specification at its worst corner. All figures come from one run of ``signoff run signoff/loirx.toml --only spec`` (``make datasheet``) on 2026-12-22. The corners are tt (1.80 V, 27 C), sf_cold and fs_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with vddhv from 3.0 to 3.6 V and the resistors and capacitors at their corners. Note that the kit's fs section makes the NMOS slow and the PMOS fast.
+The table below gives each row of the specification at its worst corner. All figures come from one run of ``signoff run signoff/loirx.toml --only spec`` (``make datasheet``) on 2026-12-23. The corners are tt (1.80 V, 27 C), sf_cold and fs_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with vddhv from 3.0 to 3.6 V and the resistors and capacitors at their corners. Note that the kit's fs section makes the NMOS slow and the PMOS fast.
 
 .. list-table::
    :header-rows: 1
@@ -166,9 +166,9 @@ The table below gives each row of the specification at its worst corner. All fig
      - transient, schematic by signoff's label (kit output cells), core extracted
    * - Echo gain, whole channel with its sequencer
      - at least 18 dB
-     - 18.95 dB
+     - 18.94 dB
      - ff_hot
-     - 0.95 dB
+     - 0.94 dB
      - transient, schematic by signoff's label (kit output cells), core extracted
    * - Receive loop phase margin
      - at least 60 deg
@@ -200,7 +200,7 @@ The table below gives each row of the specification at its worst corner. All fig
      - ss_hot
      - 1.0 dB
      - model and extracted core
-   * - Sequencer testbench, failed checks of 14,732
+   * - Sequencer testbench, failed checks of 25,357
      - at most 0
      - 0
      - RTL
@@ -220,7 +220,7 @@ The table below gives each row of the specification at its worst corner. All fig
      - OpenROAD
    * - Sequencer setup and hold slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 39.39 and 0.295 ns
+     - 39.08 and 0.162 ns
      - slow, fast
      - 
      - OpenROAD
@@ -331,7 +331,7 @@ The PMOS follower's output sits above its gate, so the swing left at ``out`` is 
    * - tt
      - 0.579
      - 20.48
-     - 16,660
+     - 16,670
      - 47.9
    * - sf_cold
      - 0.321
@@ -350,7 +350,7 @@ The PMOS follower's output sits above its gate, so the swing left at ``out`` is 
      - 46.8
    * - ff_hot
      - 0.853
-     - 18.99
+     - 18.98
      - 16,960
      - 48.1
 
@@ -420,9 +420,9 @@ The model predicts the SNR against the echo's pressure and against parasitic cap
 6 Layout
 ========
 
-The core is placed and wired by one Magic script from five leaves, each drawn by its own script from the kit's device generators. The level-shifter twins sit at the bottom left on three metal3 supply rails, each with its 5 V output driver above its latch, SW1 with its 6/4 um shunt above them, the LNA in the middle with SW2 over its input side, and the follower with its bias resistor on the right. The ``lna_in`` wire runs 2 um from SW1 to the LNA and leaves on the LNA's input side only, away from every ``lna_out`` wire. The 1 x 1 um MIM is drawn as its own box, below the generator's 2 um.
+The core is placed and wired by one Magic script from five leaves, each drawn by its own script from the kit's device generators. The level-shifter twins sit at the bottom left on three metal3 supply rails, each with its 5 V output driver above its latch, SW1 with its 6/4 um shunt above them, the LNA in the middle with SW2 over its input side, and the follower with its bias resistor on the right. The ``lna_in`` wire runs 2 um from SW1 to the LNA and leaves on the LNA's input side only, away from every ``lna_out`` wire. SW1's shunt has its source on a pin of its own, which the core joins to vss at SW1's pins: in a single channel vss is also the PMUT's common electrode, so the echo and burst currents that the shunt carries close under the core, and no other channel shares that ground. The column returns the same pin to the PMUTs' common line instead (section 7). The 1 x 1 um MIM is drawn as its own box, below the generator's 2 um.
 
-The table below gives every path that the ``em`` bench checks, with its current at ff_hot's operating point from ``signoff run signoff/loirx_rx.toml`` on 2026-12-22. Each ratio is the current over the kit's average DC limit at 90 C (metal1 and metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um, via1 0.29 mA, via2 and via3 0.48 mA a cut) times the width or cut count that the layout scripts draw. A path that runs beside another is given the whole branch current, since the extraction holds no wire resistance.
+The table below gives every path that the ``em`` bench checks, with its current at ff_hot's operating point from ``signoff run signoff/loirx_rx.toml`` on 2026-12-23. Each ratio is the current over the kit's average DC limit at 90 C (metal1 and metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um, via1 0.29 mA, via2 and via3 0.48 mA a cut) times the width or cut count that the layout scripts draw. A path that runs beside another is given the whole branch current, since the extraction holds no wire resistance.
 
 .. list-table::
    :header-rows: 1
@@ -589,18 +589,78 @@ The pixel tile reuses the core's leaves in their places, with the power gate abo
 
 .. image:: loirx_col.png
 
-The core has a LEF view written by Magic with its pins only (``lef/loirx_rx.lef``, 68.2 x 59.3 um with its origin 0.6 um inside, since the metal3 rails reach past the left edge), which sign-off holds equal to the one built from the layout, and a Verilog stub with its ports (``verilog/loirx_rx.v``). An integrator routing over the core must add a blockage over ``lna_in``, since the LEF covers the pins and not the core's metal. The column has the same two views, its LEF built by ``make all`` into ``build/lef/loirx_col.lef`` and checked by sign-off, and its stub in ``verilog/loirx_col.v``.
+The core and the column each have a LEF view (``lef/loirx_rx.lef``, 68.2 x 59.3 um with its origin 0.6 um inside, since the metal3 rails reach past the left edge, and ``lef/loirx_col.lef``, 56.9 x 674 um), which sign-off holds equal to the views that ``make all`` builds from the layout, and a Verilog stub with its ports (``verilog/loirx_rx.v``, ``verilog/loirx_col.v``). The LEF blocks metal1 to metal5 over the whole block, so the keep-out is the block's outline on every routing layer. The only openings are each pin's own rectangle, run on to the block's edge, and the layers just above and below a pin where the block has no metal of its own. One femtofarad from a 1.8 V line onto ``lna_in`` would put about 75 mV on ``lna_out``, so nothing of the integrator's may cross the block on any layer.
+
+Supply pins carry USE POWER or USE GROUND and lie at the block's edge, those of the column at its foot alone, so that the ground cannot be fed at the far end, where every shunt's current would cross the LNAs' ground. ``inner`` (INOUT) and ``out`` (OUTPUT) are analog pins, and the frame inputs are signal inputs. ``make test`` reads both LEF views with ``loirx/lef.py`` and fails where a layer over any ``lna_in`` is open, a pin has the wrong use or direction, a supply pin's via cuts cannot carry its current at ff_hot at half the kit's limit, or a column supply pin lies more than 10 um from the foot; a planted view with metal4 open over ``lna_in`` and one with vss at the far end are among its cases. The table gives each supply pin with its current at ff_hot, the core's from ``signoff sim signoff/loirx_rx.toml em --corner ff_hot`` and the column's from a copy of the ``col_power`` deck with 0 V meters in vss and ``pcom``, run at ff_hot with pixel 0 selected. A via2 or via3 cut carries 0.24 mA at half the limit and a via4 cut 1.245 mA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 18 22 24
+
+   * - Block
+     - Pin
+     - Layer
+     - Size (um)
+     - Cuts that fit
+     - Current at ff_hot
+   * - core
+     - vdd
+     - metal3
+     - 1.9 x 1.0
+     - 8 via2 or via3
+     - 0.793 mA
+   * - core
+     - vddhv
+     - metal3
+     - 1.9 x 1.0
+     - 8 via2 or via3
+     - 1.1 nA
+   * - core
+     - vss
+     - metal3
+     - 1.9 x 1.0
+     - 8 via2 or via3
+     - 0.793 mA
+   * - column
+     - vdd
+     - metal4
+     - 1.2 x 2.0
+     - 15 via3, 1 via4
+     - 0.768 mA
+   * - column
+     - vddhv
+     - metal4
+     - 0.8 x 2.0
+     - 10 via3
+     - 8.8 nA
+   * - column
+     - vss
+     - metal4
+     - 1.2 x 1.4
+     - 9 via3, 1 via4
+     - 0.768 mA
+   * - column
+     - pcom
+     - metal5
+     - 17.2 x 2.0
+     - 10 via4
+     - 1.2 nA mean
+
+The mean current in ``pcom`` is leakage. Each burst edge adds about 1.4 mA a pixel of displacement current through C_OUTER for a few nanoseconds, which the pulser's return carries along ``pcom`` to the foot.
 
 7 Column
 ========
 
-The column ``loirx_col`` puts eight pixels on one column line ``col``, read by one ``loirx_buf`` follower at its foot into the 1 pF sampling load. A pixel ``loirx_px`` is the channel without its follower, with three more leaves: a pfet_01v8_hvt power gate of 400/0.15 um between vdd and its LNA (``loirx_pgate``), a transmission gate of 1.2/0.15 and 2.4/0.15 um from ``lna_out`` to ``col`` (``loirx_sel``), and the gating of the frame by the pixel's row select (``loirx_pctl``). Only the selected pixel's LNA draws current. A pixel that is not selected has its shunt on, its series switch off, SW2 closed, its LNA unpowered and its select open, whatever the frame signals do. The column is drawn. Its tile is 56.9 x 63.8 um, under the 80 um PMUT, and the column of eight tiles with the follower at its foot is 57 x 544 um. Every row below simulates the extracted column.
+The column ``loirx_col`` puts eight pixels on one column line ``col``, read by one ``loirx_buf`` follower at its foot into the 1 pF sampling load. A pixel ``loirx_px`` is the channel without its follower, with three more leaves: a pfet_01v8_hvt power gate of 400/0.15 um between vdd and its LNA (``loirx_pgate``), a transmission gate of 1.2/0.15 and 2.4/0.15 um from ``lna_out`` to ``col`` (``loirx_sel``), and the gating of the frame by the pixel's row select (``loirx_pctl``). Only the selected pixel's LNA draws current. A pixel that is not selected has its shunt on, its series switch off, SW2 closed, its LNA unpowered and its select open, whatever the frame signals do. The column is drawn. Its tile is 56.9 um wide and placed at the PMUT's pitch of 80 um, so that the rails and ``col`` have the length that an array gives them, and the column of eight tiles with the follower at its foot is 57 x 674 um. Every row below simulates the extracted column.
+
+Every pixel's SW1 shunt returns to ``pcom``, the PMUTs' common electrode, and not to vss. ``pcom`` is a 17.2 um metal5 plate over each tile's tracks, shifters and SW1, where the PMUT's common contact lands, and it runs down the column to its own pin at the foot, where it joins vss and the pulser's ground outside the column. A pixel's echo current leaves its PMUT through C_INNER and comes back through the shunt into its own PMUT's common electrode, so that loop closes inside the tile and no echo or burst current flows in an LNA's ground. The outer electrodes' currents through C_OUTER, the echo's through the pulser's 200 ohm and the burst's displacement current, still return along ``pcom`` to the foot, so ``pcom`` is 0.135 ohm a tile.
 
 .. code-block:: text
 
      row_sel[k] --[loirx_pctl]-- shunt, series, reset, sleep, select of pixel k
      pixel k:  inner_k -[SW1]- lna_in -[LNA, power gate]- lna_out -[select]-+
                                                                             col --[loirx_buf]-- out -- 1 pF
+     pixel k's PMUT common and SW1 shunt source -- pcom -- foot, joined to vss and the pulser's ground
      loirx_col_seq: clk rst_n start row[2:0] -> tx shunt_on series_on reset_on row_sel[7:0]
 
 The column has the pins below. The frame signals are shared by every pixel, and ``row_sel`` is one-hot.
@@ -614,7 +674,10 @@ The column has the pins below. The frame signals are shared by every pixel, and 
      - Function
    * - vdd, vddhv, vss
      - supply
-     - as the channel's
+     - as the channel's, at the foot
+   * - pcom
+     - supply
+     - the PMUTs' common electrode, at the foot, joined to vss and the pulser's ground there alone
    * - inner0 to inner7
      - analog
      - the PMUTs' inner electrodes, pixel 0 at the far end of ``col``
@@ -628,9 +691,9 @@ The column has the pins below. The frame signals are shared by every pixel, and 
      - input
      - the frame's switch controls, shared
 
-The column sequencer ``loirx_col_seq`` samples a 3-bit row address ``row`` with an accepted ``start`` and raises that row's select at once. After a wake interval of 16 cycles (833 ns), in which the selected LNA powers up with SW2 closed, the burst begins, and every later event falls on the cycle of the channel's frame in section 3. The select falls one cycle after the shunt closes at the frame's end, so it changes only while the frame signals are in the safe state. A ``start`` during a frame and its address are ignored, and reset gives the safe state with no row selected.
+The column sequencer ``loirx_col_seq`` samples a 3-bit row address ``row`` with an accepted ``start`` and raises that row's select at once. After a wake interval of 16 cycles (833 ns), in which the selected LNA powers up with SW2 closed, the burst begins, and every later event falls on the cycle of the channel's frame in section 3. The select falls one cycle after the shunt closes at the frame's end, so it changes only while the frame signals are in the safe state. A ``start`` during a frame and its address are ignored. Reset takes the order of section 3, and releases the row on the sixth clock edge after ``rst_n`` falls, with every frame signal already safe.
 
-The table gives the column's rows, the project's own, from ``signoff run signoff/loirx_col.toml`` on 2026-12-22 on the extracted column, with the selected pixel at the far end of ``col``. The pulse-echo rows hold the kit's output cells from SPICE, so signoff labels them schematic although the column in them is extracted.
+The table gives the column's rows, the project's own, from ``signoff run signoff/loirx_col.toml --only spec`` on 2026-12-23 on the extracted column, with the selected pixel at the far end of ``col``. The pulse-echo and reset rows hold the kit's output cells from SPICE, so signoff labels them schematic although the column in them is extracted.
 
 .. list-table::
    :header-rows: 1
@@ -643,22 +706,27 @@ The table gives the column's rows, the project's own, from ``signoff run signoff
      - Bench
    * - Far pixel's noise, 1.9 to 2.9 MHz, referred to its PMUT source
      - at most 8 uVrms
-     - 7.20 uVrms
+     - 7.21 uVrms
      - ss_hot
      - ``col_noise``
    * - Far pixel's gain at 2.4 MHz
      - at least 18 dB
-     - 19.01 dB
+     - 19.00 dB
      - ff_hot
+     - ``col_ac``
+   * - Far pixel's gain over six mismatch samples
+     - at least 18 dB
+     - 20.469 to 20.485 dB
+     - tt
      - ``col_ac``
    * - Far pixel's echo gain, whole column with its sequencer
      - at least 18 dB
-     - 18.96 dB
+     - 18.95 dB
      - ff_hot
      - ``col_echo``
    * - Recovery 2.5 us after the burst, worst phase of the ring
      - at most 5 mV
-     - 3.59 mV
+     - 3.58 mV
      - sf_cold
      - ``col_echo``
    * - LNA gate during the burst, VDD minus the highest and the lowest
@@ -668,17 +736,27 @@ The table gives the column's rows, the project's own, from ``signoff run signoff
      - ``col_echo``
    * - Reset loop's phase margin with ``col``, worse of both states
      - at least 45 deg
-     - 62.1 deg
+     - 62.2 deg
      - sf_cold
      - ``col_loop``
    * - Select pole with ``col``
      - at least 20 MHz
-     - 40.4 MHz
+     - 37.2 MHz
      - fs_cold
      - ``col_ac``
-   * - Isolation from the seven ringing pixels not selected
-     - at least 60 dB
-     - 146 dB
+   * - Select pole over six mismatch samples
+     - at least 20 MHz
+     - 383 to 493 MHz
+     - tt
+     - ``col_ac``
+   * - Isolation from the seven other pixels' sources, rails' resistance in place
+     - at least 60 dB, own budget 80 dB
+     - 98.3 dB
+     - fs_cold
+     - ``col_isolation``
+   * - Isolation with ``pcom`` less that with each tile's shunt and PMUT on its vss (own row)
+     - at least 0 dB
+     - -5.36 dB, pending
      - fs_cold
      - ``col_isolation``
    * - Power, one pixel selected
@@ -686,24 +764,34 @@ The table gives the column's rows, the project's own, from ``signoff run signoff
      - 0.802 mW
      - tt
      - ``col_power``
-   * - Standby power of one pixel
+   * - Standby power of one tile, both rails
      - at most 1 uW
-     - 0.531 uW
+     - 0.503 uW
      - ff_hot
-     - ``col_power``
+     - ``col_standby``
    * - Second frame's gain less the first's, pixel 3 after pixel 0
      - within 0.2 dB
-     - 0.00001 dB
+     - -0.00002 dB
      - tt
      - ``col_frames``
    * - Second frame's recovery
      - at most 5 mV
-     - 3.34 mV
+     - 3.33 mV
      - tt
      - ``col_frames``
+   * - Reset in the receive window: time with the shunt and series switch both on, steps out of order
+     - 0 ns, 0
+     - 0 ns, 0
+     - tt
+     - ``col_reset``
+   * - Reset in the receive window: ``shu_g`` below vddhv, ``ser_g``, ``lna_out`` less ``lna_in`` at the end
+     - at most 50, 50 and 5 mV
+     - 0.00001, 0.00008 and 0.003 mV
+     - tt
+     - ``col_reset``
    * - Column sequencer testbench, reset test and flow
-     - 0 failures of 59,988 checks, 0 unknowns, 0 violations
-     - 0, 0, 0, with 39.2 ns setup and 0.234 ns hold slack
+     - 0 failures, 0 unknowns, 0 violations
+     - 0 of 78,082 checks, 0, 0, with 38.8 ns setup and 0.153 ns hold slack
      - slow, fast
      - Icarus, OpenROAD
 
@@ -711,9 +799,17 @@ Every row at every corner is in the next table, generated from the values of the
 
 .. include:: col_results.rst
 
-The selected LNA reaches its trip point within 10 mV in 2.3 to 4.1 ns after its select rises on the extracted column, so the 16-cycle wake leaves about 828 ns of margin at every corner. The isolation figure is the simulator's floor, since a planted 1 fF from a neighbour's source to ``out`` read 110.5 dB in a copy of the bench, and it leaves out coupling through the shared rails and the substrate. The pulse-echo transient of the eight pixels with their PMUT models and the sequencer takes 96 to 115 s of CPU time on one thread on the extracted column, and 31 to 36 s on the schematics.
+The selected LNA reaches its trip point within 10 mV in 2.7 to 4.3 ns after its select rises on the extracted column, so the 16-cycle wake leaves about 828 ns of margin at every corner. The pulse-echo transient of the eight pixels with their PMUT models and the sequencer takes 100 to 108 s of CPU time on one thread on the extracted column.
 
-The model takes the column from the ``col_ac`` bench at ss_hot on the extracted column: the select's 7.63 kohm, read from a 10 nA test current, and the 160 MHz pole that it makes with ``col`` give 131 fF for the eight pixels, 16.3 fF each. The selected pixel's SNR at 67 Pa stays at 26.6 dB up to 128 pixels, about 0.1 dB under the single channel's from the select's own noise, while the gain falls by 0.24 dB at 128 pixels. The model leaves out the load that the column puts on the LNA's output through the select.
+The isolation is a small-signal transfer at 2.4 MHz, so its bench is an ac run of two extracted columns in the receive state: the selected pixel's gain from its own source, then the output from the seven other sources together and in phase. The extraction holds no resistance, so the bench splits each of vdd, vss, vddhv and ``pcom`` into one node a tile by the pixel that each device serves, and joins the tiles by the rail's resistance, its sheet resistance (47 mohm a square on metal4, 29 on metal5) times the 80 um between tile centres over the width that the layout scripts draw: 3.13 ohm a tile for vdd and vss (1.2 um of metal4), 4.70 ohm for vddhv (0.8 um) and 0.135 ohm for ``pcom``. Each PMUT is referenced to its own tile's ``pcom``, its outer electrode carries an echo of its own behind C_OUTER, equal and opposite to the inner's, since the bench model gives it none, and the pulser's 200 ohm returns at the foot. The far tile's ``pcom`` then moves by -98.4 dB of one neighbour's source, and that move is in series with the selected PMUT's own source, so the isolation is 98.3 to 98.4 dB at every corner. The same run gives the selected pixel's DC drop on its rails, 9.4 mV on vdd and on vss at tt and 16.7 mV at ff_hot, which moves only its trip point.
+
+The second column of the bench ties each tile's shunt and PMUT to its own vss. Its far tile's vss moves by -71.2 dB of one neighbour's source, 27 dB more than ``pcom``, but the selected LNA and its PMUT move with it, and the LNA rejects that shared move by 23 to 32 dB, so that case reads 94.6 to 97.3 dB at four corners, 1.0 to 3.8 dB worse than ``pcom``, and 103.7 dB at fs_cold, 5.4 dB better. The own row that asks the common return to read better at every corner is therefore pending at fs_cold. What ``pcom`` removes at every corner is the echo and burst current in the LNAs' ground.
+
+The column model's rail term takes the outer electrode's echo current, a volt behind C_OUTER into the pulser's 200 ohm (3.26 uA per volt of source), and sums the neighbours' currents over the ``pcom`` resistance that each shares with the far pixel: the far pixel's ``pcom`` rises by r I N(N-1)/2 for N pixels and r ohm a tile. With the drawn 0.135 ohm a tile it gives 98.2 dB at eight pixels, within 0.2 dB of the bench, and 48.9 dB at 128. At 128 pixels the figure depends on the PMUT array's own common plate, which the integrator provides, so the integration rule is that the resistance from any tile's ``pcom`` to the foot, the array's common plate in parallel with the column's ``pcom``, is at most 37.8 mohm a tile for 60 dB at 128 pixels. The table, generated by ``make datasheet`` from the layout scripts' widths, gives the isolation against the column's length. Its last column is the fault that R38 of the design review found, the shunts on vss with the PMUTs' common returned at the foot.
+
+.. include:: col_isolation.rst
+
+The model takes the column from the ``col_ac`` bench at ss_hot on the extracted column: the select's 7.63 kohm, read from a 10 nA test current, and the 150 MHz pole that it makes with ``col`` give 139 fF for the eight pixels, 17.4 fF each at the 80 um pitch. The selected pixel's SNR at 67 Pa stays at 26.6 dB up to 128 pixels, about 0.1 dB under the single channel's from the select's own noise, while the gain falls by 0.28 dB at 128 pixels. The model leaves out the load that the column puts on the LNA's output through the select.
 
 .. image:: column.png
 
@@ -722,20 +818,20 @@ The model takes the column from the ``col_ac`` bench at ss_hot on the extracted 
 8 Sequencer
 ===========
 
-The sequencer's self-checking testbench runs ten frames against a reference model of the frame table, with reset, back-to-back frames, ``start`` held high, ``start`` during a frame and reset mid-frame, and makes 14,732 checks with no failure. The reset test finds no unknown output after reset. The kit's stock OpenROAD flow on sky130hd routes it with no violation, with 39.4 ns of setup slack and 0.295 ns of hold slack over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate.
+The sequencer's self-checking testbench runs ten frames against a reference model of the frame table, with reset, back-to-back frames, ``start`` held high, ``start`` during a frame, and resets in the burst, in the receive window, as SW2 closes, from the unknown state at power-up and with the clock stopped, each checked against the reset's order. It makes 25,357 checks with no failure. The reset test finds no unknown output after ``rst_n`` has been low for six clock edges. The kit's stock OpenROAD flow on sky130hd routes it with no violation, with 39.08 ns of setup slack and 0.162 ns of hold slack over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate.
 
 9 Runs made and not made
 ========================
 
 The list below says which runs stand behind this datasheet.
 
-- Run by CI on every landing, whose own figures are in its log and not on this page: every row above at every corner of the specification on the extracted core, the supply, range and rail rows, every row of the column on its extracted layout with its sequencer's benches and flow, the column's DRC and LVS, its planted two-rows and row-select faults, the six mismatch samples of the recovery row at tt, the core's DRC and LVS, the core's three margin rows at every corner, the sequencer's testbench, reset test and flow, and four planted faults in five entries, each caught (a 2 x 2 um MIM by the gain row, exchanged level-shifter outputs by the echo row and by the start-up row's safe-state check, exchanged SW1 gates in the core's wiring by the core's LVS, and overlapping shunt and series switches by the sequencer's testbench).
-- Made once outside CI: each block's bench at six crossings of the corner ranges (``make crossings``, ``doc/crossings.rst``). Every row holds there but power, which the specification bounds at tt alone. The lowest gain is 18.49 dB, at ff, 85 C with res and cap high, the highest noise 7.06 uVrms at ss, 85 C with res and cap low, and the largest recovery 3.82 mV at sf, -20 C with res and cap low.
-- Not made: mismatch in the column, mismatch beyond the six samples at tt, mismatch at the other corners, extraction with wire resistance, periodic noise (ngspice has none, and the receive state is static), the PMUT's thermal noise in the signed SNR row (it is in the plots above), antenna checks of the core, and periodic supply rejection (the ``psr`` bench is small-signal).
+- Run by CI on every landing, whose own figures are in its log and not on this page: every row above at every corner of the specification on the extracted core, the supply, range and rail rows, every row of the column on its extracted layout with its sequencer's benches and flow, the column's DRC and LVS, its planted two-rows, early-shunt and row-select faults, the six mismatch samples of the recovery row at tt and of the column's gain and select pole at tt, the core's DRC and LVS, the core's three margin rows at every corner, the sequencer's testbench, reset test and flow, and four planted faults in five entries, each caught (a 2 x 2 um MIM by the gain row, exchanged level-shifter outputs by the echo row and by the start-up row's safe-state check, exchanged SW1 gates in the core's wiring by the core's LVS, and overlapping shunt and series switches by the sequencer's testbench).
+- Made once outside CI: each block's bench at seven crossings of the corner ranges, ff at -20 C and 1.98 V among them (``make crossings``, ``doc/crossings.rst``), and the column's ``col_ac``, ``col_loop`` and ``col_noise`` benches on the extracted column at the same crossings (``doc/col_crossings.rst``). Every row holds there but power, which the specification bounds at tt alone. The lowest gain is 18.49 dB in the echo bench, at ff, 85 C with res and cap high, the highest noise 7.06 uVrms at ss, 85 C with res and cap low, the largest recovery 3.81 mV at sf, -20 C with res and cap low, and the smallest reset loop margin 51.6 degrees at that crossing (54.1 degrees at ff, -20 C, 1.98 V). On the column, the lowest gain is 18.54 dB at ff, 85 C with res and cap high, the highest noise 7.15 uVrms at ss, 85 C with res and cap low, the smallest reset loop margin 60.2 degrees at sf, -20 C with res and cap low, and the lowest select pole 110 MHz at ss, -20 C.
+- Not made: mismatch beyond the six samples at tt, mismatch at the other corners, extraction with wire resistance (the column's isolation bench places the rails' resistance by hand, and no other bench has it), periodic noise (ngspice has none, and the receive state is static), the PMUT's thermal noise in the signed SNR row (it is in the plots above), antenna checks of the core, and periodic supply rejection (the ``psr`` bench is small-signal).
 
 10 Limitations
 ==============
 
 The noise row keeps 0.89 uVrms of margin at ss_hot, where the self-biased LNA runs at its lowest current, and the stretch row of 5 uVrms is out of reach of this topology (the LNA alone gives about 6.4 uVrms there). The model's own integrated noise reads 0.08 to 0.12 dB below the transistor channel's, and the model bench gives only SW1 and SW2 tnoimod 0, not the shifters' devices, so the signed SNR is taken on the transistors' ``.noise``. The recovery figure is about one third offset and two thirds the PMUT's ring at the check, so it scales with the channel's gain and with the PMUT's coupling, which the bench model takes at the upper end of AlN PMUTs. The inner electrode floats down to -0.58 V at fs_cold for the 104 ns between the shunt's release and the series switch closing, which forward-biases SW1's drain junctions by up to 0.58 V at -20 C.
 
-The column's select is sized in a window: 2.41 kohm at sf_cold keeps the reset loop's margin, and 47.2 kohm at fs_cold still puts its pole with ``col`` at 40.4 MHz (extracted column). At fs_cold that resistance gives the select 13.7% of the column's noise power (4.0 uV2 at the source with the power gate, against 2 uV2 budgeted for the two together at ss_hot, where they give 1.07 uV2), within a total of 5.40 uVrms there. The standby figure is the difference of two runs, the extracted column against a schematic follower, and at the cold and slow corners it falls within 0.05 uW of zero, below the resolution of that difference.
+The column's select is sized in a window: 2.41 kohm at sf_cold keeps the reset loop's margin, and 47.2 kohm at fs_cold still puts its pole with ``col`` at 37.2 MHz (extracted column at the 80 um pitch). At fs_cold that resistance gives the select 13.7% of the column's noise power (4.0 uV2 at the source with the power gate, against 2 uV2 budgeted for the two together at ss_hot, where they give 1.07 uV2), within a total of 5.41 uVrms there. The standby figure is one tile's own supply current by rail, read through 0 V meters between that tile and the split rails in one transient: 499 nW from vdd and 4.0 nW from vddhv at ff_hot, nearly all of it leakage of the gating logic and the shifters rather than of the power gate. The column's ``pcom`` and the integrator's array plate must meet the rule of section 7 for the isolation to hold at 128 pixels, and the column benches other than ``col_isolation`` hold no rail resistance.

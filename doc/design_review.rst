@@ -219,7 +219,7 @@ The third round read the drawn core, its benches and its model again, and then t
      - A pfet_01v8 power gate in triode is dominated by its flicker noise at 2.4 MHz, so a gate sized by 4kTR gives four times its share, and the size that fixes it leaks past the standby budget at ff_hot.
      - high
      - A pfet_01v8_hvt header of 400/0.15 um at the LNA's PMOS source, sized from a ``.noise`` run at ss_hot, with nothing new on ``lna_in``.
-     - ``col_noise`` on the extracted column: the power gate gives 0.045% of the noise power at ss_hot (0.024 uV2 on the schematic, with 11 ohm and 2.9 mV of drop). ``col_power``: 0.531 uW of standby per pixel at ff_hot against 1 uW
+     - ``col_noise`` on the extracted column: the power gate gives 0.045% of the noise power at ss_hot (0.024 uV2 on the schematic, with 11 ohm and 2.9 mV of drop). ``col_standby``: 0.503 uW of standby for one tile at ff_hot against 1 uW, read by rail through the tile's own meters in one transient (499 nW from vdd, 4.0 nW from vddhv). Nearly all of it is the gating logic's and the shifters' leakage, not the power gate's, whose own share the fourth round put at 4.2 nW
    * - R31
      - The select switch sits in the reset loop, and a low-resistance select puts all of ``col`` on ``lna_out``, the loop's second pole, which a pole bound alone does not catch.
      - high
@@ -230,6 +230,48 @@ The third round read the drawn core, its benches and its model again, and then t
      - high
      - The column is built on the repaired core, with the select and gate budgeted at 2 uV2 at ss_hot.
      - ``col_noise`` on the extracted column: 7.20 uVrms at ss_hot, the select and gate together 1.07 uV2 there. At fs_cold the select's 47 kohm gives 4.0 uV2 within a total of 5.40 uVrms
+
+The fourth round read the drawn column as an integrator meets it: its rails' resistance, its PMUTs' common return and its LEF views. The findings below are fixed, or listed where a part stays open. Their figures come from ``signoff run signoff/loirx_col.toml`` and ``signoff run signoff/loirx_col_core.toml`` on the extracted column, and from the tests that ``make test`` runs.
+
+.. list-table:: Fourth round
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R38
+     - The isolation row read 146 to 160 dB because the extraction holds no resistance, while the neighbours' echo currents return through the shared vss rail, about 72 dB at eight pixels and falling as N squared.
+     - high
+     - Each shunt returns to ``pcom`` (R46). The isolation bench splits the extracted column's vdd, vss, vddhv and ``pcom`` by tile and places each rail's resistance between the tiles, from the widths that the layout scripts draw and the kit's sheet resistance. The model has a rail term for longer columns.
+     - ``col_isolation``: 98.3 to 98.4 dB at the five corners, against the row's 60 dB and the own row ``col_isolation_rails`` of 80 dB. The rail term gives 98.2 dB at eight pixels and 48.9 dB at 128 with the drawn ``pcom``, and 37.8 mohm a tile for 60 dB at 128 (``doc/col_isolation.rst``)
+   * - R39
+     - The LEF left metal3 to metal5 open over ``lna_in``, where one crossing line puts about 4 mV on ``out``.
+     - high
+     - Both LEF views block metal1 to metal5 over the whole block except the pins' access.
+     - ``tests/test_lef.py`` on both built views, with a planted view that has metal4 open over ``lna_in``, which fails
+   * - R40
+     - Supply pins were 0.6 um squares that one via3 cut reached, with no USE, so a router read them as signal inputs.
+     - high
+     - Supply pins are the rails at the block's edge with USE POWER or GROUND, each with room for the cuts that its ff_hot current needs at half the limit; ``inner`` and ``out`` are analog pins with their direction.
+     - ``tests/test_lef.py``: the built views pass, and planted views with a pin too small for its current and with no USE fail. The datasheet gives each pin's current
+   * - R46
+     - A shunt's own ground separates nothing unless the PMUT's common electrode returns with it, and the bench tied every PMUT to the ideal ground.
+     - high
+     - ``pcom``, a 17.2 um metal5 plate (0.135 ohm a tile), takes every tile's PMUT common and shunt source and joins vss at the foot only. The isolation bench references each PMUT to its own tile's ``pcom``, gives the outer electrode an echo of its own behind C_OUTER, and returns the pulser at the foot. A second case has each tile's shunt and PMUT on its vss.
+     - ``col_isolation``: the vss case reads 94.6 to 97.3 dB at four corners, 1.0 to 3.8 dB worse than ``pcom``, but 103.7 dB at fs_cold, 5.4 dB better, since the far tile's vss moves 27 dB more than ``pcom`` but the LNA rejects a ground move shared with its own PMUT by about 32 dB there. The own row ``col_isolation_return`` is pending for that corner
+   * - R49
+     - A LEF whose supply pins are whole rails lets an integrator feed vss at the far end, through every LNA's ground.
+     - medium
+     - The column's supply and ``pcom`` pins lie at its foot edge alone, with the rest of each rail under obstruction, and ``out`` leaves at the foot too.
+     - ``tests/test_lef.py``: a planted column view with vss at the far end fails
+   * - R50
+     - The drawn column stacked its tiles at their own 63.8 um, so its rails and ``col`` were 20% short of an array's.
+     - medium
+     - The tile is 80 um tall, the PMUT's pitch, and the isolation bench reads the tiles' places from the drawn column.
+     - ``loirx_col_core``: DRC and LVS of the 57 x 674 um column. The burst-end half of this finding belongs with R41 and is not covered here
 
 2 Budgets not met
 =================
@@ -267,4 +309,4 @@ Each block figure above was made by one bench at one corner:
    signoff sim signoff/loirx.toml lshift_flip --corner fs_cold
    signoff sim signoff/loirx.toml sw2_off     --corner ff_hot
 
-The channel figures come from ``signoff run signoff/loirx.toml`` on the extracted core, and the core's own figures from ``signoff run signoff/loirx_rx.toml``. The crossings come from ``make crossings``, which runs ``signoff sim benches/crossings.toml BENCH --corner ...`` for each block's bench at six crossings and writes ``doc/crossings.rst``. The echo run's CPU time was read with ``/usr/bin/time`` on the ss_hot run deck, with ngspice on one thread.
+The channel figures come from ``signoff run signoff/loirx.toml`` on the extracted core, and the core's own figures from ``signoff run signoff/loirx_rx.toml``. The crossings come from ``make crossings``, which runs ``signoff sim benches/crossings.toml BENCH --corner ...`` for each block's bench at seven crossings and writes ``doc/crossings.rst``, and the column's ``col_ac``, ``col_loop`` and ``col_noise`` benches on the extracted column at the same crossings into ``doc/col_crossings.rst``. The echo run's CPU time was read with ``/usr/bin/time`` on the ss_hot run deck, with ngspice on one thread.

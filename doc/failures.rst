@@ -107,3 +107,12 @@ Each failure met while designing the channel is kept here with its cause and fix
    * - Column noise, gain and echo rows gave no value once the column was drawn and listed
      - The noise and ac decks named the schematic's devices (for tnoimod 0 and the select's resistance), which the extracted column numbers afresh, and the echo post looked for a pixel's node under its hierarchical name, which the flat extraction writes as ``xpx0_lna_out``.
      - The column's noise bench is run by the channel's noise command with the selected pixel's nets, which finds the devices from the netlist and an operating point. The select's resistance comes from a 10 nA test current into ``col``, and the echo post reads flat names as hierarchical ones.
+   * - LVS of the tile split ``pcom`` from the shunt's sources, though Magic's own extraction of the .mag joined them
+     - The via4 from the shunt's metal4 landing to the ``pcom`` plate was drawn at the 0.8 um cut size. Magic's via4 area includes the metal4 enclosure, so the GDS that it wrote held no cut.
+     - The via4 area is drawn 1.2 um square. LVS of the tile and the column match, and both DRC decks pass.
+   * - LEF over the core still open on metal5, and on metal4 in part of the column, after ``lef write -hide``
+     - Magic's ``-hide`` blocks each layer over the extent of that layer's own shapes only, and the core has no metal5.
+     - ``layout/lef.tcl`` writes the metal1 to metal5 obstructions over the whole block itself, and ``loirx/lef.py`` fails a view with any layer open over ``lna_in``.
+   * - Shunt and series switch both on for 0.72 ns after a reset in the receive window (``col_reset`` at tt, before the fix)
+     - The asynchronous reset set the shunt and cleared the series switch on one edge, and the level shifter turns the shunt on faster than it turns the series switch off. The row select also fell before the series switch had opened.
+     - The reset clears ``tx`` and the series switch at once and closes the shunt, SW2 and the row on later clock edges. The overlap is 0 and the shunt closes 127 ns after the series switch opens. The planted fault ``col_reset_shunt_early`` puts the shunt back on ``rst_n``.

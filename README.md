@@ -33,20 +33,20 @@ The channel `loirx_rx` has the ports below.
 
 ## 2 Results
 
-The datasheet is `doc/datasheet.rst`. The figures below come from `signoff run signoff/loirx.toml --only spec` (the `make datasheet` run), run on 2026-12-22 on the drawn core. Every row simulates the netlist that Magic extracts from `build/layout/loirx_rx.gds` (capacitance only), with the wiring between the leaves. The echo and start-up benches also hold four kit `sky130_fd_sc_hd__buf_2` cells as the sequencer's output drivers, simulated from the kit's SPICE netlist, so signoff labels their rows as on the schematic although the channel in them is the extracted core. The SNR and model rows come from the channel model, whose bench takes its parameters from block runs of the extracted core at each corner. The table gives every row at each of the five corners of the specification.
+The datasheet is `doc/datasheet.rst`. The figures below come from `signoff run signoff/loirx.toml --only spec` (the `make datasheet` run), run on 2026-12-23 on the drawn core. Every row simulates the netlist that Magic extracts from `build/layout/loirx_rx.gds` (capacitance only), with the wiring between the leaves. The echo and start-up benches also hold four kit `sky130_fd_sc_hd__buf_2` cells as the sequencer's output drivers, simulated from the kit's SPICE netlist, so signoff labels their rows as on the schematic although the channel in them is the extracted core. The SNR and model rows come from the channel model, whose bench takes its parameters from block runs of the extracted core at each corner. The table gives every row at each of the five corners of the specification.
 
 | Row | Limit | tt | sf_cold | fs_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
 | Integrated noise, 1.9 to 2.9 MHz, source-referred (uVrms) | at most 8 | 5.52 | 5.60 | 5.01 | 7.11 | 6.03 | `noise`, `.noise` |
-| Gain, source to output, 2.4 MHz (dB) | at least 18 | 20.46 | 21.04 | 20.57 | 20.53 | 18.99 | `ac` |
+| Gain, source to output, 2.4 MHz (dB) | at least 18 | 20.46 | 21.03 | 20.57 | 20.53 | 18.99 | `ac` |
 | LNA gate during the burst, VDD minus the highest gate (V) | at least -0.2 | 1.05 | 0.99 | 0.87 | 0.92 | 1.17 | `echo` |
 | LNA gate during the burst, lowest (V) | at least -0.2 | 0.75 | 0.63 | 0.75 | 0.69 | 0.81 | `echo` |
-| Recovery 2.5 us after the burst, worst phase of the ring (mV) | at most 5 | 3.33 | 3.58 | 3.37 | 3.57 | 3.00 | `echo` |
-| Recovery over six mismatch samples (mV) | at most 5 | 3.327 to 3.330 | | | | | `echo` |
+| Recovery 2.5 us after the burst, worst phase of the ring (mV) | at most 5 | 3.33 | 3.58 | 3.37 | 3.56 | 3.00 | `echo` |
+| Recovery over six mismatch samples (mV) | at most 5 | 3.326 to 3.330 | | | | | `echo` |
 | Power from both rails (mW) | at most 0.9 | 0.81 | | | | | `echo` |
 | Echo gain, whole channel with its sequencer (dB) | at least 18 | 20.46 | | | | | `echo` |
-| Echo gain at every corner (dB) | at least 18 | 20.46 | 21.06 | 20.55 | 20.52 | 18.95 | `echo` |
-| Receive loop phase margin (deg) | at least 60 | 180 | 133.1 | 142.8 | 142.5 | 180 | `loop` |
+| Echo gain at every corner (dB) | at least 18 | 20.46 | 21.06 | 20.55 | 20.52 | 18.94 | `echo` |
+| Receive loop phase margin (deg) | at least 60 | 180 | 133.1 | 142.9 | 142.5 | 180 | `loop` |
 | Reset loop phase margin, worse of the two reset states (deg) | at least 45 | 58.6 | 55.7 | 74.4 | 65.2 | 55.1 | `loop` |
 | Start-up settling after both rails, safe state checked (ns) | at most 1000 | 0 | 0 | 0 | 0 | 0 | `startup` |
 | Receive loop gain against A Cf / (C_INNER + Cp + Cf) (dB, own row) | within 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | `loop` |
@@ -54,9 +54,9 @@ The datasheet is `doc/datasheet.rst`. The figures below come from `signoff run s
 | Model gain against the transistors (dB) | at most 1 | 0.0000 | 0.0000 | 0.0000 | 0.0005 | 0.0000 | `model`, model |
 | White vdd noise that adds 2 uVrms at the source (nV/rtHz, own row) | at least 4.5 | 5.58 | 5.45 | 6.03 | 5.66 | 5.04 | `psr` |
 | White vddhv noise that adds 2 uVrms at the source (nV/rtHz, own row) | at least 15 | 18.35 | 18.33 | 18.31 | 18.70 | 18.06 | `psr` |
-| Echo at 1 dB compression of the echo gain (Pa peak to peak, own row) | at least 670 | 16,660 | 11,870 | 16,160 | 14,630 | 16,960 | `range` |
+| Echo at 1 dB compression of the echo gain (Pa peak to peak, own row) | at least 670 | 16,670 | 11,870 | 16,160 | 14,630 | 16,960 | `range` |
 
-The sequencer's rows run once: its testbench makes 14,732 checks with no failure (`seq_tb`), no output is unknown after reset (`seq_reset`), and the stock OpenROAD flow on sky130hd routes it with no violation and 39.4 ns of setup and 0.295 ns of hold slack at the slow and fast corners with a 5% derate (`seq_flow`). A whole `signoff run signoff/loirx.toml` ends in SIGNOFF PASS with its four planted faults caught, the exchanged shifter outputs at both the echo and the start-up rows.
+The sequencer's rows run once: its testbench makes 25,357 checks with no failure (`seq_tb`), no output is unknown after six clock edges of reset (`seq_reset`), and the stock OpenROAD flow on sky130hd routes it with no violation and 39.08 ns of setup and 0.162 ns of hold slack at the slow and fast corners with a 5% derate (`seq_flow`). A whole `signoff run signoff/loirx.toml` ends in SIGNOFF PASS with its four planted faults caught, the exchanged shifter outputs at both the echo and the start-up rows.
 
 The SNR row takes the transistor channel's `.noise` spectrum at `out` through the band-pass, with the model's echo. The datasheet gives the rails' noise limits (4.5 nV/rtHz on vdd and 15 nV/rtHz on vddhv over the band), the output range and the SNR with the PMUT's own thermal noise at every corner.
 
@@ -64,7 +64,7 @@ The core alone is signed off by `signoff run signoff/loirx_rx.toml`, which ended
 
 The receive loop gain at 2.4 MHz has no unity crossing at tt and ff_hot, where the loop bench reports a margin of 180 degrees. At the three other corners it crosses with 133 degrees or more. The reset loop is probed with SW2 closed in both states that the frame gives it, the burst state and the state before SW2 opens, and the row takes the worse. The start-up figure is 0 ns because every node is inside its band by the time the second rail finishes its 1 us ramp, in both orders, and the bench also fails unless the channel ends in its safe state. The stretch noise row (5 uVrms) is missed at every corner.
 
-The recovery figure is the offset from the reference mean plus the 2.4 MHz amplitude of the ring, both fitted over one ring period centred on the check, because the bench PMUT rings at the burst frequency and a single point would land near a zero crossing. About 1 mV of it is offset and the rest the PMUT's ring. The noise row keeps 0.89 uVrms of margin at ss_hot, where the LNA gives 81% of the noise power, SW1's series switch 15% and the level shifters' drivers 1.0%. The gain and echo rows keep 0.99 and 0.95 dB at ff_hot. Each block's bench was also run once outside CI at six crossings of the corner ranges (`make crossings`, table in `doc/crossings.rst`), where every row holds but power, which the specification bounds at tt alone. The lowest gain there is 18.49 dB, at ff, 85 C with res and cap high, and the highest noise 7.06 uVrms at ss, 85 C with res and cap low.
+The recovery figure is the offset from the reference mean plus the 2.4 MHz amplitude of the ring, both fitted over one ring period centred on the check, because the bench PMUT rings at the burst frequency and a single point would land near a zero crossing. About 1 mV of it is offset and the rest the PMUT's ring. The noise row keeps 0.89 uVrms of margin at ss_hot, where the LNA gives 81% of the noise power, SW1's series switch 15% and the level shifters' drivers 1.0%. The gain and echo rows keep 0.99 and 0.94 dB at ff_hot. Each block's bench was also run once outside CI at seven crossings of the corner ranges (`make crossings`, table in `doc/crossings.rst`), where every row holds but power, which the specification bounds at tt alone. The lowest gain there is 18.49 dB, at ff, 85 C with res and cap high, and the highest noise 7.06 uVrms at ss, 85 C with res and cap low.
 
 The pulse-echo frame at tt is shown below. It is generated by `make datasheet` (`loirx/plots.py`, which needs matplotlib) from the trace file of the echo run at tt on the extracted core. The series switch closes at 3.07 us, SW2 opens at 4.64 us, and the echo arrives 5.84 us after the burst starts (grey line).
 
@@ -78,39 +78,44 @@ The pending list `signoff/pending` holds no row, since every row is met and ever
 
 ## 3 Column
 
-`loirx_col` puts eight pixels on one column line `col`, read by one follower at its foot. A pixel `loirx_px` is the channel without its follower, with a pfet_01v8_hvt power gate on its LNA, a 1.2/2.4 um transmission gate from `lna_out` to `col`, and gating logic that holds a pixel that is not selected in the safe state with its LNA unpowered and its select open. Only the selected pixel draws the LNA's current. The column sequencer `loirx_col_seq` samples a row address with `start`, drives a one-hot `row_sel` that changes only in the safe state, and begins the burst after a wake interval of 16 cycles.
+`loirx_col` puts eight pixels on one column line `col`, read by one follower at its foot. A pixel `loirx_px` is the channel without its follower, with a pfet_01v8_hvt power gate on its LNA, a 1.2/2.4 um transmission gate from `lna_out` to `col`, and gating logic that holds a pixel that is not selected in the safe state with its LNA unpowered and its select open. Only the selected pixel draws the LNA's current. Every pixel's SW1 shunt returns to `pcom`, the PMUTs' common electrode, which joins vss at the foot alone, so a pixel's echo current closes through its own PMUT and never flows in an LNA's ground. The column sequencer `loirx_col_seq` samples a row address with `start`, drives a one-hot `row_sel` that changes only in the safe state, and begins the burst after a wake interval of 16 cycles.
 
 ```
   row_sel[k] --[loirx_pctl]-- shunt, series, reset, sleep, select of pixel k
   pixel k:  inner_k -[SW1]- lna_in -[LNA, power gate]- lna_out -[select]-+
                                                                          col --[loirx_buf]-- out -- 1 pF
+  pixel k's PMUT common and SW1 shunt source -- pcom -- foot, joined to vss and the pulser's ground
   loirx_col_seq: clk rst_n start row[2:0] -> tx shunt_on series_on reset_on row_sel[7:0]
 ```
 
 | Port | Direction | Function |
 |---|---|---|
-| vdd, vddhv, vss | supply | as the channel's |
+| vdd, vddhv, vss | supply | as the channel's, at the foot |
+| pcom | supply | the PMUTs' common electrode, at the foot, joined to vss and the pulser's ground there alone |
 | inner0 to inner7 | analog | PMUT inner electrodes, pixel 0 at the far end of `col` |
-| out | analog | buffered output into the 1 pF sampling load |
+| out | analog | buffered output into the 1 pF sampling load, at the foot |
 | row_sel0 to row_sel7 | input | pixel selected, 1.8 V, one-hot |
 | shunt_on, series_on, reset_on | input | the frame's switch controls, shared |
 
-The column is drawn: one Magic script draws the pixel as a tile of 56.9 x 63.8 um, under the 80 um PMUT, from the channel's leaves and three more (the power gate, the select and the gating logic), and another repeats it eight times at a 63.8 um pitch with the follower at the foot, 57 x 544 um in all. A metal4 channel on the tile's left carries the supplies, the frame lines and eight `row_sel` tracks, and each tile taps its own track, so every tile is drawn alike. `col` runs alone on metal4 at the right edge, at least 6 um from every other line. The column is signed off in `signoff/loirx_col_core.toml` (zero DRC errors in Magic and KLayout, LVS match of the tile and the column, and the planted fault `col_row_sel_exchanged`, two tiles' `row_sel` taps exchanged, caught by LVS), and every row in `signoff/loirx_col.toml` simulates the extracted column. The core `loirx_rx` has a LEF view written by Magic (`lef/loirx_rx.lef`, checked against the built one) and a Verilog stub (`verilog/loirx_rx.v`), and the column has the same, its LEF built into `build/lef/loirx_col.lef` by `make all` and its stub in `verilog/loirx_col.v`.
+The column is drawn: one Magic script draws the pixel as a tile 56.9 um wide and 80 um tall, the PMUT's pitch, from the channel's leaves and three more (the power gate, the select and the gating logic), and another repeats it eight times with the follower at the foot, 57 x 674 um in all. A metal4 channel on the tile's left carries the supplies, the frame lines and eight `row_sel` tracks, and each tile taps its own track, so every tile is drawn alike. `pcom` is a 17.2 um metal5 plate over that channel, 0.135 ohm a tile. `col` runs alone on metal4 at the right edge, at least 6 um from every other line. The column is signed off in `signoff/loirx_col_core.toml` (zero DRC errors in Magic and KLayout, LVS match of the tile and the column, its LEF checked, and the planted fault `col_row_sel_exchanged`, two tiles' `row_sel` taps exchanged, caught by LVS), and every row in `signoff/loirx_col.toml` simulates the extracted column. The core and the column have LEF views (`lef/`) that block metal1 to metal5 over the whole block but at the pins, with the supply pins at the edge (the column's at its foot) and their use given, each checked against the one built from the layout and by `loirx/lef.py` in `make test`, and Verilog stubs (`verilog/`).
 
-The column's rows are the project's own. The figures below come from `signoff run signoff/loirx_col.toml` on 2026-12-22, which ended in SIGNOFF PASS, with the selected pixel at the far end of `col`. The pulse-echo rows hold the kit's output cells from SPICE, so signoff labels them as on the schematic although the column in them is extracted.
+The column's rows are the project's own. The figures below come from `signoff run signoff/loirx_col.toml --only spec` on 2026-12-23, with the selected pixel at the far end of `col`. A whole `signoff run signoff/loirx_col.toml` on the same day ended in SIGNOFF OPEN, every row met but the pending `col_isolation_return` at fs_cold, with its three planted faults caught. The pulse-echo and reset rows hold the kit's output cells from SPICE, so signoff labels them as on the schematic although the column in them is extracted.
 
 | Row | Limit | tt | sf_cold | fs_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Far pixel's noise (uVrms) | at most 8 | 5.56 | 5.63 | 5.40 | 7.20 | 6.06 | `col_noise` |
-| Far pixel's gain at 2.4 MHz (dB) | at least 18 | 20.48 | 21.05 | 20.58 | 20.54 | 19.01 | `col_ac` |
-| Echo gain, whole column with its sequencer (dB) | at least 18 | 20.49 | 21.06 | 20.56 | 20.54 | 18.96 | `col_echo` |
-| Recovery at the worst phase of the ring (mV) | at most 5 | 3.33 | 3.59 | 3.46 | 3.58 | 3.00 | `col_echo` |
-| Reset loop margin with `col`, both states (deg) | at least 45 | 69.8 | 62.1 | 97.4 | 81.4 | 67.4 | `col_loop` |
-| Select pole with `col` (MHz) | at least 20 | 437 | 505 | 40.4 | 160 | 724 | `col_ac` |
-| Isolation from seven ringing pixels (dB) | at least 60 | 158 | 158 | 146 | 155 | 160 | `col_isolation` |
+| Far pixel's noise (uVrms) | at most 8 | 5.57 | 5.63 | 5.41 | 7.21 | 6.07 | `col_noise` |
+| Far pixel's gain at 2.4 MHz (dB) | at least 18 | 20.47 | 21.04 | 20.57 | 20.54 | 19.00 | `col_ac` |
+| Echo gain, whole column with its sequencer (dB) | at least 18 | 20.48 | 21.06 | 20.54 | 20.53 | 18.95 | `col_echo` |
+| Recovery at the worst phase of the ring (mV) | at most 5 | 3.33 | 3.58 | 3.47 | 3.58 | 3.00 | `col_echo` |
+| Reset loop margin with `col`, both states (deg) | at least 45 | 70.1 | 62.2 | 97.4 | 82.0 | 67.4 | `col_loop` |
+| Select pole with `col` (MHz) | at least 20 | 410 | 471 | 37.2 | 150 | 683 | `col_ac` |
+| Isolation from the seven other pixels, rails' resistance in place (dB) | at least 60, own 80 | 98.4 | 98.4 | 98.3 | 98.4 | 98.4 | `col_isolation` |
 | Power, one pixel selected (mW) | at most 0.9 | 0.802 | | | | | `col_power` |
-| Standby power of one pixel (uW) | at most 1 | | | | | 0.531 | `col_power` |
+| Standby power of one tile, by rail (uW) | at most 1 | | | | | 0.503 | `col_standby` |
 | Second frame's gain less the first's (dB) | within 0.2 | 0.0000 | | | | | `col_frames` |
+| Shunt and series switch both on after a reset in the receive window (ns) | 0 | 0 | | | | | `col_reset` |
+
+Over six mismatch samples at tt the far pixel's gain spans 20.469 to 20.485 dB and the select's pole 383 to 493 MHz. The isolation bench places each rail's resistance between the extracted tiles from the widths that the layout scripts draw. With each tile's shunt and PMUT on its own vss instead of `pcom`, the same bench reads 94.6 to 97.3 dB at four corners but 103.7 dB at fs_cold, where the LNA rejects a ground move shared with its own PMUT best, so the own row that asks `pcom` to read better at every corner stays pending there. The column model's rail term gives 98.2 dB at eight pixels and 48.9 dB at 128, and the datasheet states the integration rule: at most 37.8 mohm a tile from any tile's `pcom` to the foot, with the PMUT array's own common plate, for 60 dB at 128 pixels.
 
 ## 4 Running
 
@@ -128,7 +133,7 @@ The tests of the measurements:
 make test
 ```
 
-`make check` runs the tests and the sign-off of the three configurations. `.ci/run` installs what it uses, builds from source, runs the tests and signs off every configuration in `signoff/`. `make crossings` runs each block's bench at the six corner crossings outside CI and writes `doc/crossings.rst`. `make datasheet` reruns every row and writes the datasheet's tables and plots. `python3 -m loirx.model PARAMETERS.json ... --table T.rst --plot P.png` predicts the SNR against echo pressure and input capacitance from the model bench's parameter files.
+`make check` runs the tests and the sign-off of the three configurations. `.ci/run` installs what it uses, builds from source, runs the tests and signs off every configuration in `signoff/`. `make crossings` runs each block's bench at the seven corner crossings outside CI and writes `doc/crossings.rst`, and the column's short benches into `doc/col_crossings.rst`. `make datasheet` reruns every row and writes the datasheet's tables and plots. `python3 -m loirx.model PARAMETERS.json ... --table T.rst --plot P.png` predicts the SNR against echo pressure and input capacitance from the model bench's parameter files.
 
 ## 5 Files
 
@@ -138,12 +143,12 @@ make test
 | spice/loirx_rx.spice | the channel of leaves, the core's schematic |
 | spice/loirx_px.spice, spice/loirx_col.spice | the pixel and the column of eight |
 | layout/ | Magic scripts, one for each leaf, one that places and wires the core, and the pixel tile and column scripts |
-| lef/, verilog/ | the core's LEF view, written by Magic and checked against the built one, and the Verilog stubs of the core and the column |
+| lef/, verilog/ | the LEF views of the core and the column, written by `layout/lef.tcl` and checked against the built ones, and the Verilog stubs of the core and the column |
 | rtl/loirx_seq.sv, rtl/loirx_col_seq.sv | the T/R sequencer and the column sequencer |
 | tb/ | the sequencer's self-checking testbench and reset test |
 | flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
-| benches/ | ngspice decks, the PMUT bench model and the crossings configuration |
-| loirx/ | the channel model, Python measurements, the noise and model benches' commands, plots and tables |
+| benches/ | ngspice decks, the PMUT bench model and the crossings configurations of the channel and the column |
+| loirx/ | the channel and column model, Python measurements, the noise, model and split-rail benches' commands, the LEF check, plots and tables |
 | tests/ | pytest and its cases, and the planted faults (`tests/faults/`) |
 | signoff/ | sign-off configurations of the channel, the core and the column, the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, corner crossings, recorded attempts and plots |
