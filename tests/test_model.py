@@ -463,3 +463,55 @@ def test_bad_column_parameters_fail(arguments):
 def test_empty_column_fails():
     with pytest.raises(MeasureError, match="0 pixels"):
         model.Column(2e3, 12e-15, 5e-15).capacitance(0)
+
+
+# Phase and causality
+# A filter's width or the PMUT's damping with the wrong sign keeps every
+# magnitude and makes the response run backwards in time, so these tests
+# look at the echo's timing, not at its size.
+
+def echo_energy(waveform, start, stop):
+    time = np.arange(waveform.size) / model.SAMPLE_RATE
+    inside = (time >= start) & (time < stop)
+    return float(np.sum(waveform[inside] ** 2))
+
+
+def test_echo_is_silent_before_it_arrives():
+    waveform = model.echo_waveform(channel())
+    # The record is circular, so an echo that leads its burst shows up at the
+    # record's end, before the burst in time.
+    late = echo_energy(waveform, model.RECORD - 5e-6, model.RECORD)
+    total = echo_energy(waveform, 0.0, model.RECORD)
+    assert late < 1e-6 * total
+
+
+def test_echo_peak_lags_the_burst_by_the_group_delay():
+    waveform = model.echo_waveform(channel())
+    time = np.arange(waveform.size) / model.SAMPLE_RATE
+    peak = time[np.argmax(np.abs(waveform))]
+    burst_end = model.ECHO_CYCLES / model.F0
+    # The PMUT's ring (Q 2.2) and the sixth-order band-pass of 1 MHz delay
+    # the envelope's peak past the burst's end, by well under 2 us.
+    assert burst_end < peak < burst_end + 2e-6
+
+
+def test_bandpass_phase_falls_through_the_passband():
+    centre = math.sqrt(model.BAND[0] * model.BAND[1])
+    frequency = np.array([2.0e6, centre, 2.8e6])
+    phase = np.unwrap(np.angle(model.butterworth_bandpass(frequency)))
+    assert phase[1] == pytest.approx(0.0, abs=1e-9)
+    assert phase[0] > 1.0 and phase[2] < -1.0
+
+
+def test_pmut_phase_falls_through_its_resonance():
+    below, at, above = np.angle(model.pmut_response(np.array([1.2e6, model.F0, 4.8e6])))
+    assert at == pytest.approx(-math.pi / 2, abs=1e-9)
+    assert below > at > above - 2 * math.pi
+    assert -math.pi / 2 < below < 0
+
+
+# Recovery in known units
+
+def test_recovery_is_printed_in_nanoseconds():
+    bench = figures(channel(), transistor_gain_db=20.0, transistor_noise_uv=5.0)
+    assert bench["recovery_ns"] == pytest.approx(1500.0)
