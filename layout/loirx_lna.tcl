@@ -57,15 +57,22 @@ set px      5.0       ;# pfet row centre
 set py      11.3
 set nx      5.0       ;# nfet row centre
 set ny      5.4
-set pitch   0.79      ;# finger pitch at L 0.5 um
+set ppitch  0.79      ;# pfet finger pitch, L 0.5 um
+set npitch  0.64      ;# nfet finger pitch, L 0.35 um
+set pstrap  14.7      ;# out strap above the pfet row
+set nstrap  1.9       ;# out strap below the nfet row
 
 set pfet    sky130_fd_pr__pfet_01v8_lvt
 set nfet    sky130_fd_pr__nfet_01v8_lvt
 
 # Wire sizes for twice the ff_hot current, read by the em bench
 set lna_column_w        0.36    ;# metal1 on every diffusion column
-set lna_drain_via1_cols 2       ;# via1 array on each out column
-set lna_drain_via1_rows 2
+# The out via1 arrays are one cut wide, because a 2 x 2 array on the nfet's
+# 0.64 um pitch would come within 0.07 um of the source column beside it.
+# Four cuts in a column keep the count, and the nfet strap sits 0.25 um
+# higher so that they clear the vss rail.
+set lna_drain_via1_cols 1       ;# via1 array on each out column
+set lna_drain_via1_rows 4
 set lna_drain_strap_w   0.8     ;# metal2 out straps above and below the rows
 set lna_out_bus_w       0.8     ;# metal2 out bus on the right edge
 set lna_rail_w          1.0     ;# metal2 vdd and vss rails
@@ -74,25 +81,26 @@ set lna_rail_w          1.0     ;# metal2 vdd and vss rails
 #  Devices
 # ------------------------------------------------------------------------------
 
-# Dummies share the outer source diffusion at the finger pitch, so each dummy
-# origin sits 2.5 pitches from the row centre. The generator offsets its
-# origin by the gate contact, hence the y shifts.
+# Dummies share the outer source diffusion at their row's finger pitch, so
+# each dummy origin sits 2.5 pitches from the row centre. The generator
+# offsets its origin by the gate contact, hence the y shifts.
 # The generator's source columns are the out columns here, so viasrc sets
 # their metal1. It covers three quarters of each out column from the strap
 # end and stops short of the gate contacts, because metal1 along the whole
 # column adds in-to-out coupling over every micron of gate edge.
 set pmain  {w 4.0 l 0.5 nf 4 guard 0 topc 0 botc 1 viasrc -75}
 set pdummy {w 4.0 l 0.5 nf 1 guard 0 topc 1 botc 0}
-set nmain  {w 6.1 l 0.5 nf 4 guard 0 topc 1 botc 0 viasrc +75}
-set ndummy {w 6.1 l 0.5 nf 1 guard 0 topc 0 botc 1}
-set dummy_dx [expr {2.5 * $pitch}]
+set nmain  {w 6.1 l 0.35 nf 4 guard 0 topc 1 botc 0 viasrc +75}
+set ndummy {w 6.1 l 0.35 nf 1 guard 0 topc 0 botc 1}
+set pdummy_dx [expr {2.5 * $ppitch}]
+set ndummy_dx [expr {2.5 * $npitch}]
 
-device $pfet xmp   $px                      $py                  $pmain
-device $pfet xdp1  [expr {$px - $dummy_dx}] [expr {$py + 0.36}]  $pdummy
-device $pfet xdp2  [expr {$px + $dummy_dx}] [expr {$py + 0.36}]  $pdummy
-device $nfet xmn   $nx                      $ny                  $nmain
-device $nfet xdn1  [expr {$nx - $dummy_dx}] [expr {$ny - 0.31}]  $ndummy
-device $nfet xdn2  [expr {$nx + $dummy_dx}] [expr {$ny - 0.31}]  $ndummy
+device $pfet xmp   $px                       $py                  $pmain
+device $pfet xdp1  [expr {$px - $pdummy_dx}] [expr {$py + 0.36}]  $pdummy
+device $pfet xdp2  [expr {$px + $pdummy_dx}] [expr {$py + 0.36}]  $pdummy
+device $nfet xmn   $nx                       $ny                  $nmain
+device $nfet xdn1  [expr {$nx - $ndummy_dx}] [expr {$ny - 0.31}]  $ndummy
+device $nfet xdn2  [expr {$nx + $ndummy_dx}] [expr {$ny - 0.31}]  $ndummy
 
 # diffusion extents of the two rows
 set ptop    [expr {$py + 2.18}]
@@ -130,7 +138,7 @@ rect via1         1.6   16.47 8.4    17.03
 set half_column [expr {$lna_column_w / 2.0}]
 
 # pfet sources widened along the row and up to vdd
-foreach dx [list [expr {-2 * $pitch}] 0.0 [expr {2 * $pitch}]] {
+foreach dx [list [expr {-2 * $ppitch}] 0.0 [expr {2 * $ppitch}]] {
     set x [expr {$px + $dx}]
     rect metal1 [expr {$x - $half_column}] [expr {$pbottom + 0.1}] \
                 [expr {$x + $half_column}] [expr {$ptop - 0.1}]
@@ -139,13 +147,13 @@ rect metal1 [expr {$px - $half_column}] [expr {$ptop - 0.2}] \
             [expr {$px + $half_column}] 16.4
 
 # pfet dummies with the outer sources
-foreach dx [list [expr {-$dummy_dx}] $dummy_dx] {
+foreach dx [list [expr {-$pdummy_dx}] $pdummy_dx] {
     set x [expr {$px + $dx}]
     rect metal1 [expr {$x - 0.535}] [expr {$ptop - 0.2}] [expr {$x + 0.535}] 16.4
 }
 
 # nfet sources widened along the row, the middle one down to vss
-foreach dx [list [expr {-2 * $pitch}] 0.0 [expr {2 * $pitch}]] {
+foreach dx [list [expr {-2 * $npitch}] 0.0 [expr {2 * $npitch}]] {
     set x [expr {$nx + $dx}]
     rect metal1 [expr {$x - $half_column}] [expr {$nbottom + 0.1}] \
                 [expr {$x + $half_column}] [expr {$ntop - 0.4}]
@@ -153,7 +161,7 @@ foreach dx [list [expr {-2 * $pitch}] 0.0 [expr {2 * $pitch}]] {
 rect metal1 [expr {$nx - $half_column}] 0.8 [expr {$nx + $half_column}] [expr {$nbottom + 0.2}]
 
 # nfet dummies with the outer sources
-foreach dx [list [expr {-$dummy_dx}] $dummy_dx] {
+foreach dx [list [expr {-$ndummy_dx}] $ndummy_dx] {
     set x [expr {$nx + $dx}]
     rect metal1 [expr {$x - 0.535}] 0.8 [expr {$x + 0.535}] 2.3
 }
@@ -168,30 +176,30 @@ set nfet_covered [expr {$nbottom + 0.75 * ($ntop - $nbottom)}]
 set half_strap   [expr {$lna_drain_strap_w / 2.0}]
 
 # pfet drains join above the row
-set strap_y 14.7
-foreach dx [list [expr {-$pitch}] $pitch] {
+set strap_y $pstrap
+foreach dx [list [expr {-$ppitch}] $ppitch] {
     set x [expr {$px + $dx}]
     rect metal1 [expr {$x - $half_column}] [expr {$pfet_covered + 0.1}] \
                 [expr {$x + $half_column}] $strap_y
     via1_array $x $strap_y $lna_drain_via1_cols $lna_drain_via1_rows
 }
-rect metal2 [expr {$px - $pitch - 0.4}] [expr {$strap_y - $half_strap}] \
+rect metal2 [expr {$px - $ppitch - 0.4}] [expr {$strap_y - $half_strap}] \
             11.4 [expr {$strap_y + $half_strap}]
 
 # nfet drains join below the row
-set strap_y 1.65
-foreach dx [list [expr {-$pitch}] $pitch] {
+set strap_y $nstrap
+foreach dx [list [expr {-$npitch}] $npitch] {
     set x [expr {$nx + $dx}]
     rect metal1 [expr {$x - $half_column}] $strap_y \
                 [expr {$x + $half_column}] [expr {$nfet_covered - 0.1}]
     via1_array $x $strap_y $lna_drain_via1_cols $lna_drain_via1_rows
 }
-rect metal2 [expr {$nx - $pitch - 0.4}] [expr {$strap_y - $half_strap}] \
+rect metal2 [expr {$nx - $npitch - 0.4}] [expr {$strap_y - $half_strap}] \
             11.4 [expr {$strap_y + $half_strap}]
 
 # out bus on the right edge
-rect metal2 [expr {$width - $lna_out_bus_w}] [expr {1.65 - $half_strap}] \
-            $width [expr {14.7 + $half_strap}]
+rect metal2 [expr {$width - $lna_out_bus_w}] [expr {$nstrap - $half_strap}] \
+            $width [expr {$pstrap + $half_strap}]
 
 # ------------------------------------------------------------------------------
 #  Gates to in

@@ -14,6 +14,7 @@ second run takes the noise with those models altered and writes each
 device's integrated share, which is summed by the net that it serves.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -119,7 +120,9 @@ GROUPS = (
     ("shu_g",      lambda ends, gate: bool(ends & {"shu_g", "shu_gb"})),
     ("select",     lambda ends, gate: "col" in ends),
     ("power_gate", lambda ends, gate: ends == {"vdd", "vdd_lna"}),
+    ("follower",   lambda ends, gate: gate == "lna_out" or "out" in ends),
 )
+SUPPLIES = {"vdd", "vss", "vddhv", "vdd_lna"}
 OP_MARK = "op_state"
 STATE   = ("vds", "vgs", "vth")
 
@@ -195,37 +198,116 @@ def device_groups(text, instance=None, scope=CHANNEL_SCOPE):
     """Each transistor's noise group by name, from the nets it touches."""
     instance = instance or scope.instance
     devices = netlist.flatten(netlist.read_subcircuits(text), scope.cell)
-    groups = {}
+    groups, found = {}, []
     for path, cell, nodes in devices:
         if len(nodes) != 4:
             continue
         drain, gate, source, _ = [scope.role(node) for node in nodes]
         ends = {drain, source}
         name = f"m.{instance}.{path}.m{cell}"
-        groups[name] = next((group for group, test in GROUPS if test(ends, gate)), "other")
+        group = next((group for group, test in GROUPS if test(ends, gate)), "other")
+        groups[name] = group
+        found.append((name, group, ends, gate))
+
+    # The follower's bias branch touches only the current source's gate net.
+    bias = {gate for _, group, ends, gate in found if group == "follower" and "out" in ends}
+    bias -= SUPPLIES | {"lna_out", "col"}
+    for name, group, ends, gate in found:
+        if group == "other" and (gate in bias or ends & bias):
+            groups[name] = "follower"
     return groups
 
 
-def noise_shares(listing, groups):
-    """Percent of the integrated noise power by group, from 'print all'."""
-    total = None
-    power = dict.fromkeys([group for group, _ in GROUPS] + ["other"], 0.0)
+def listing_values(listing):
+    """Integrated input noise by name from 'print all', in V."""
+    values = {}
     for line in listing.splitlines():
         words = line.split()
         if len(words) != 3 or words[1] != "=" or not words[0].startswith("inoise_total"):
             continue
-        value = float(words[2])
-        if words[0] == "inoise_total":
-            total = value
-        elif words[0][len("inoise_total."):] in groups:
-            power[groups[words[0][len("inoise_total."):]]] += value ** 2
-    if not total or total <= 0:
+        try:
+            value = float(words[2])
+        except ValueError as error:
+            raise MeasureError(f"unparsed noise line: {line.strip()}") from error
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"noise of {value} in: {line.strip()}")
+        values[words[0]] = value
+    if not values.get("inoise_total"):
         raise MeasureError("the noise listing holds no inoise_total")
+    return values
+
+
+def group_power(values, groups):
+    """Noise power in V2 by group, the unnamed rest under 'other'."""
+    power = dict.fromkeys([group for group, _ in GROUPS] + ["other"], 0.0)
+    for name, group in groups.items():
+        power[group] += values.get(f"inoise_total.{name}", 0.0) ** 2
     named = sum(value for group, value in power.items() if group != "other")
     if named <= 0:
         raise MeasureError("the noise listing names none of the channel's devices")
-    power["other"] = max(total ** 2 - named, 0.0)
-    return {group: 100 * value / total ** 2 for group, value in power.items()}
+    power["other"] = max(values["inoise_total"] ** 2 - named, 0.0)
+    return power
+
+
+def noise_shares(listing, groups):
+    """Percent of the integrated noise power by group, from 'print all'."""
+    values = listing_values(listing)
+    power = group_power(values, groups)
+    total = values["inoise_total"] ** 2
+    return {group: 100 * value / total for group, value in power.items()}
+
+
+# BSIM4's own names for a device's channel thermal and flicker parts
+THERMAL = "id"
+FLICKER = "1overf"
+TABLE = ("lna_nmos_thermal", "lna_nmos_flicker", "lna_pmos_thermal", "lna_pmos_flicker",
+         "sw1", "gate_drive", "follower", "rest")
+PARTS_TOLERANCE = 0.01
+
+
+def lna_parts(values, name):
+    """Thermal and flicker power of one LNA device, V2.
+
+    Thermal is every part but flicker: the channel's own plus the small
+    terminal resistances, so the two add up to the device's total.
+    """
+    prefix = f"inoise_total.{name}."
+    parts = {key[len(prefix):]: value for key, value in values.items()
+             if key.startswith(prefix)}
+    if f"inoise_total.{name}" not in values:
+        raise MeasureError(f"the noise listing has no LNA device {name}")
+    for part in (THERMAL, FLICKER):
+        if part not in parts:
+            raise MeasureError(f"the noise listing has no {part} part of {name}")
+    total = values[f"inoise_total.{name}"] ** 2
+    summed = sum(value ** 2 for value in parts.values())
+    if abs(summed - total) > PARTS_TOLERANCE * total:
+        raise MeasureError(f"the parts of {name} give {summed:.4g} V2 against its "
+                           f"total of {total:.4g} V2")
+    flicker = parts[FLICKER] ** 2
+    return summed - flicker, flicker
+
+
+def noise_table(listing, groups):
+    """Noise power at the source by table row, as (uV2, percent)."""
+    values = listing_values(listing)
+    power = group_power(values, groups)
+    rows = dict.fromkeys(TABLE, 0.0)
+    lna = [name for name, group in groups.items() if group == "lna"]
+    kinds = {name: "nmos" if "__nfet" in name.rsplit(".", 1)[-1] else "pmos" for name in lna}
+    for kind in ("nmos", "pmos"):
+        if kind not in kinds.values():
+            raise MeasureError(f"the channel has no LNA {kind} device")
+    for name in lna:
+        thermal, flicker = lna_parts(values, name)
+        rows[f"lna_{kinds[name]}_thermal"] += thermal
+        rows[f"lna_{kinds[name]}_flicker"] += flicker
+    rows["sw1"] = power["sw1_series"] + power["sw1_shunt"]
+    rows["gate_drive"] = power["ser_g"] + power["shu_g"]
+    rows["follower"] = power["follower"]
+    total = values["inoise_total"] ** 2
+    rows["rest"] = max(total - sum(rows.values()), 0.0)
+    return {row: (1e12 * value, 100 * value / total) for row, value in rows.items()}
 
 
 def alter_lines(switches):
@@ -323,7 +405,9 @@ def main(argv=None):
 
     try:
         with open(os.path.join(folder, LISTING)) as handle:
-            shares = noise_shares(handle.read(), groups)
+            listing = handle.read()
+        shares = noise_shares(listing, groups)
+        table = noise_table(listing, groups)
     except (OSError, MeasureError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
@@ -331,6 +415,12 @@ def main(argv=None):
     for group, share in shares.items():
         print(f"share_{group}_pct = {share:.4g}")
     print(f"share_gate_drive_pct = {shares['ser_g'] + shares['shu_g']:.4g}")
+
+    # Noise table, uV2 at the source
+    for row, (uv2, share) in table.items():
+        if row.startswith("lna_") or row in ("sw1", "rest"):
+            print(f"share_{row}_pct = {share:.4g}")
+        print(f"{row}_uv2 = {uv2:.4g}")
     if scope is COLUMN_SCOPE:
         added = shares["select"] + shares["power_gate"]
         vn = float(re.findall(r"^vn_uvrms\s*=\s*(\S+)", result.stdout, flags=re.M)[-1])

@@ -187,3 +187,85 @@ def test_column_without_its_cell_fails():
 def test_unknown_argument_is_refused():
     from loirx.noise import main
     assert main(["--columns"]) == 2
+
+
+# Noise table
+
+from loirx.noise import noise_table
+
+# uV2 at the source of 200 in all
+TABLE_UV2 = {"lna_nmos_thermal": 34.0, "lna_nmos_flicker": 8.0, "lna_pmos_thermal": 9.0,
+             "lna_pmos_flicker": 4.0, "sw1": 17.0, "gate_drive": 5.0, "follower": 8.0,
+             "rest": 115.0}
+
+
+def table_case(listing=None, netlist=None):
+    groups = device_groups(netlist or read("table.spice"))
+    return noise_table(listing or read("table_listing.txt"), groups)
+
+
+def test_table_known_answer():
+    table = table_case()
+    assert list(table) == list(TABLE_UV2)
+    for row, uv2 in TABLE_UV2.items():
+        assert table[row][0] == pytest.approx(uv2, rel=1e-6), row
+        assert table[row][1] == pytest.approx(uv2 / 2, rel=1e-6), row
+
+
+def test_follower_holds_its_bias_branch():
+    groups = device_groups(read("table.spice"))
+    assert [groups[f"m.xrx.x{index}.msky130_fd_pr__{cell}"] for index, cell in
+            ((8, "pfet_01v8_lvt"), (9, "pfet_01v8"), (10, "pfet_01v8"))] == ["follower"] * 3
+    assert groups["m.xrx.x12.msky130_fd_pr__nfet_01v8"] == "other"
+
+
+def test_table_does_not_depend_on_order():
+    lines = read("table_listing.txt").splitlines()
+    netlist = read("table.spice").splitlines()
+    body = netlist[2:-1]
+    reordered = "\n".join(netlist[:2] + body[::-1] + netlist[-1:])
+    table = table_case("\n".join(lines[::-1]), reordered)
+    for row, values in table_case().items():
+        assert table[row] == pytest.approx(values), row
+
+
+def test_missing_flicker_part_fails():
+    listing = "\n".join(line for line in read("table_listing.txt").splitlines()
+                        if not line.startswith("inoise_total.m.xrx.x3.msky130_fd_pr__pfet_01v8_lvt.1overf"))
+    with pytest.raises(MeasureError, match="no 1overf part of m.xrx.x3"):
+        table_case(listing)
+
+
+def test_missing_lna_device_fails():
+    listing = "\n".join(line for line in read("table_listing.txt").splitlines()
+                        if ".x2." not in line)
+    with pytest.raises(MeasureError, match="no LNA device m.xrx.x2"):
+        table_case(listing)
+
+
+def test_missing_pmos_fails():
+    netlist = "\n".join(line for line in read("table.spice").splitlines()
+                        if not line.startswith("X3 "))
+    with pytest.raises(MeasureError, match="no LNA pmos device"):
+        table_case(netlist=netlist)
+
+
+def test_parts_against_total_fail():
+    listing = read("table_listing.txt").replace(
+        "x1.msky130_fd_pr__nfet_01v8_lvt.id = 4.0", "x1.msky130_fd_pr__nfet_01v8_lvt.id = 5.0")
+    with pytest.raises(MeasureError, match="parts of m.xrx.x1"):
+        table_case(listing)
+
+
+def test_garbled_value_fails():
+    listing = read("table_listing.txt").replace("x3.msky130_fd_pr__pfet_01v8_lvt.id = 3.0",
+                                                "x3.msky130_fd_pr__pfet_01v8_lvt.id = 3.O")
+    with pytest.raises(MeasureError, match="unparsed"):
+        table_case(listing)
+
+
+def test_table_without_total_fails():
+    listing = "\n".join(line for line in read("table_listing.txt").splitlines()
+                        if not line.startswith("inoise_total ="))
+    with pytest.raises(MeasureError, match="no inoise_total"):
+        table_case(listing)

@@ -32,15 +32,17 @@ C {devices/lab_pin.sym} 280 -300 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l3 lab=out}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l4 lab=vdd}
 T {PMOS 16/0.5, four 4 um fingers.
-Two thirds of the NMOS width: the trip point sits
-near 0.75 V at tt with 399 uA. At 21.4 um (0.7 times
-the first PMOS) the channel took 0.95 mW at tt.
+Two thirds of the NMOS width, so the trip point sits
+near 0.73 V at tt with 424 uA. At 21.4 um the
+first channel took 0.95 mW at tt. It keeps L 0.5 um
+because it sets most of the output resistance. With
+both devices short the gain at ff_hot falls to 17.2 dB.
 The even finger count leaves sources at both ends,
 next to the dummy gates.} 380 -360 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -180 0 0 {name=Mn
 W=24.4
-L=0.5
+L=0.35
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -56,13 +58,14 @@ C {devices/lab_pin.sym} 320 -210 0 1 {name=l5 lab=out}
 C {devices/lab_pin.sym} 280 -180 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 320 -150 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 -180 0 1 {name=l8 lab=vss}
-T {NMOS 24.4/0.5, four 6.1 um fingers.
-It carries over half the channel noise at ss_hot, so
-it is twice the first cut's width for its gm at that
-corner's 230 uA. L 0.5 um keeps the input capacitance
-down. Schematic sweep: 7.00 uVrms at ss_hot, 19.59 dB
-at ff_hot and 0.80 mW at tt, against 7.56, 19.70 and
-0.81 for the 12.2/0.55 NMOS with a 30.6 um PMOS.} 380 -220 0 0 0.3 0.3 {}
+T {NMOS 24.4/0.35, four 6.1 um fingers.
+Its channel noise is most of the total at ss_hot.
+At L 0.35 um it gives more gm there for less gate
+capacitance than at 0.5 um. The extracted core reads
+6.48 uVrms at ss_hot, 19.31 dB at ff_hot and 0.854 mW
+at tt, against 7.11, 18.99 and 0.808 at 0.5 um.
+A shorter channel buys little more (6.26 uVrms at
+0.3 um) for more current at tt.} 380 -220 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -300 0 0 {name=Cf
 W=1
