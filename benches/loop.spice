@@ -175,11 +175,17 @@ end
 print t0_error_db
 
 * Receive loop margin
+* Where the loop gain never reaches one there is no crossing to read, and a
+* margin of 180 degrees would hide a loop that misses one by a fraction of a
+* decibel. The margin is then read at the gain's peak, with the peak beside it.
 if t_peak_db lt 0
-  echo "receive loop gain never reaches one, so it has no unity crossing"
-  let pm_receive_deg = 180
+  echo "receive loop gain never reaches one, so its margin is read at the peak"
+  meas ac f_peak_rx max_at t_rx_db from=100k to=10g
+  meas ac phase_peak_rx find t_rx_deg at=f_peak_rx
+  let pm_receive_deg = 180 + phase_peak_rx
   let gm_receive_db = -t_peak_db
-  print pm_receive_deg gm_receive_db
+  let f_peak_mhz = 1e-6 * f_peak_rx
+  print pm_receive_deg t_peak_db f_peak_mhz gm_receive_db
 else
   meas ac f_rx when t_rx_db=0 fall=last from=100k
   meas ac phase_rx find t_rx_deg at=f_rx

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-#  startup.py    Settling and final state after both rails are up
+#  startup.py    Settling and final state after power-up
 # -----------------------------------------------------------------------------
 
 import argparse
@@ -9,8 +9,15 @@ import numpy as np
 
 from loirx import measure
 
-# Rails are up at this time in the start-up bench, in both orders
-RAILS_UP = 2.0e-6
+# Channels of the start-up bench and their rails, vdd then vddhv
+CASES = {
+    "vdd_first":   ("v(vdd_a)", "v(vhv_a)"),
+    "vddhv_first": ("v(vdd_b)", "v(vhv_b)"),
+    "vdd_slow":    ("v(vdd_c)", "v(vhv_c)"),
+}
+
+# The slow case is judged on its final state alone.
+TIMED = ("vdd_first", "vddhv_first")
 
 # Settling bands, in volts, by node
 # The LNA and follower are held to 5 mV, the 5 V switch gates to 50 mV.
@@ -21,16 +28,47 @@ BANDS = {
     "shu_g":   50e-3,
     "ser_g":   50e-3,
 }
-ORDERS = ("core_first", "hv_first")
 FINAL_SPAN = 0.2e-6
+
+# Rails
+RAIL_FRACTION = 0.99
+RAIL_MINIMUM  = 0.5
 
 # Safe state at the end of the trace, sequencer in reset
 SWITCH_GATE_LIMIT = 50e-3
 BIAS_LIMIT        = 5e-3
-HV_RAILS = {
-    "core_first": "v(vhv_a)",
-    "hv_first":   "v(vhv_b)",
-}
+
+
+def trace(traces, name):
+    if name not in traces:
+        raise measure.MeasureError(f"trace {name} is missing")
+    return traces[name]
+
+
+def node_name(case, node):
+    return f"v({case}_out)" if node == "out" else f"v(x{case}.{node})"
+
+
+def rail_up(time, value, name="rail"):
+    """Time at which a rail first reaches 99% of its final value.
+
+    The final value is the mean over the last FINAL_SPAN, where the rail must
+    already be within 1% of it, and the crossing must come before that span.
+    """
+    tail = time >= time[-1] - FINAL_SPAN
+    final = float(np.mean(value[tail]))
+    if final < RAIL_MINIMUM:
+        raise measure.MeasureError(f"{name} ends at {final:.4g} V and never comes up")
+    if np.any(np.abs(value[tail] - final) > (1 - RAIL_FRACTION) * final):
+        raise measure.MeasureError(f"{name} is still moving at the end of the trace")
+    try:
+        crossing = measure.first_crossing(time, value, RAIL_FRACTION * final)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(
+            f"{name} never rises through 99% of its final {final:.4g} V") from error
+    if crossing >= time[-1] - FINAL_SPAN:
+        raise measure.MeasureError(f"{name} reaches 99% only in the final span")
+    return float(crossing)
 
 
 def settle_time(time, value, start, band):
@@ -55,41 +93,52 @@ def settle_time(time, value, start, band):
     return float(time[last + 1] - start)
 
 
-def figures(traces, start=RAILS_UP):
+def rails_up(traces, case):
+    """The later of a case's two rail crossings."""
+    time = traces["time"]
+    return max(rail_up(time, trace(traces, name), name) for name in CASES[case])
+
+
+def figures(traces):
+    """Settling of each timed case from its later rail, in ns, and the worst.
+
+    Every case's rails must come up within the trace, the slow one's too.
+    """
     result = {}
-    for order in ORDERS:
+    time = traces["time"]
+    for case in CASES:
+        start = rails_up(traces, case)
+        result[f"{case}_rails_ns"] = 1e9 * start
+        if case not in TIMED:
+            continue
         worst = 0.0
         for node, band in BANDS.items():
-            name = f"v({order}_out)" if node == "out" else f"v(x{order}.{node})"
-            if name not in traces:
-                raise measure.MeasureError(f"trace {name} is missing")
-            worst = max(worst, settle_time(traces["time"], traces[name], start, band))
-        result[f"{order}_ns"] = 1e9 * worst
-    result["settle_ns"] = max(result[f"{order}_ns"] for order in ORDERS)
+            value = trace(traces, node_name(case, node))
+            worst = max(worst, settle_time(time, value, start, band))
+        result[f"{case}_ns"] = 1e9 * worst
+    result["settle_ns"] = max(result[f"{case}_ns"] for case in TIMED)
     return result
 
 
 def final_value(traces, name):
-    if name not in traces:
-        raise measure.MeasureError(f"trace {name} is missing")
     time = traces["time"]
-    return measure.mean_over(time, traces[name], time[-1] - FINAL_SPAN, time[-1])
+    return measure.mean_over(time, trace(traces, name), time[-1] - FINAL_SPAN, time[-1])
 
 
 def safe_state(traces):
-    """Final state of both channels against the reset state.
+    """Final state of every channel against the reset state.
 
-    Returns the worst figure over both orders, in mV, and a message for each
+    Returns the worst figure over the cases, in mV, and a message for each
     node that ends outside its limit.
     """
     result = {"shu_g_drop_mv": 0.0, "ser_g_mv": 0.0, "bias_error_mv": 0.0}
     faults = []
-    for order in ORDERS:
-        rail = final_value(traces, HV_RAILS[order])
-        shunt = final_value(traces, f"v(x{order}.shu_g)")
-        series = final_value(traces, f"v(x{order}.ser_g)")
-        lna_in = final_value(traces, f"v(x{order}.lna_in)")
-        lna_out = final_value(traces, f"v(x{order}.lna_out)")
+    for case, (_, hv_rail) in CASES.items():
+        rail = final_value(traces, hv_rail)
+        shunt = final_value(traces, node_name(case, "shu_g"))
+        series = final_value(traces, node_name(case, "ser_g"))
+        lna_in = final_value(traces, node_name(case, "lna_in"))
+        lna_out = final_value(traces, node_name(case, "lna_out"))
 
         # Shunt on, series off, SW2 closed
         checks = (
@@ -103,7 +152,7 @@ def safe_state(traces):
         for figure, node, error, limit, detail in checks:
             result[figure] = max(result[figure], 1e3 * error)
             if error > limit:
-                faults.append(f"{order} channel, {node} {detail} "
+                faults.append(f"{case} channel, {node} {detail} "
                               f"(limit {1e3 * limit:g} mV)")
     return result, faults
 
@@ -120,11 +169,11 @@ def main(argv=None):
         faults.extend(found)
         result = {**figures(traces), **state, "safe_state": 0 if found else 1}
 
-        # A channel that never reaches its safe state has not settled within
-        # the trace, so its settling time is at least the whole span after the
-        # rails are up. The row then fails on its figure, not on a crash.
+        # A channel that ends outside its safe state has not settled within
+        # the trace, so its settling time is the whole trace. The row then
+        # fails on its figure, the slow case's too.
         if found:
-            result["settle_ns"] = 1e9 * (traces["time"][-1] - RAILS_UP)
+            result["settle_ns"] = 1e9 * (traces["time"][-1] - traces["time"][0])
         return result
 
     code = measure.print_figures("startup", compute)
