@@ -13,6 +13,30 @@ COL_SEQ_VVP = build/seq/loirx_col_seq.vvp
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  = $(CELLS:%=layout/%.tcl) $(PIXEL:%=layout/%.tcl) layout/loirx_rx.tcl \
            layout/loirx_px.tcl layout/loirx_col.tcl
+CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# ------------------------------------------------------------------------------
+#  Kit and flow
+# ------------------------------------------------------------------------------
+
+# Checked when the Makefile is read, so that a missing kit stops make before
+# xschem or Magic runs and fails on a path that it cannot name.
+GOALS       = $(or $(MAKECMDGOALS),all)
+KIT_GOALS   = all netlists layout echo datasheet crossings check \
+              build/xschem/% build/layout/% build/lef/% build/lvs/%
+FLOW_GOALS  = check
+
+ifneq ($(filter $(KIT_GOALS),$(GOALS)),)
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/magic),)
+$(error PDK_ROOT must name the folder that holds sky130A (PDK_ROOT is "$(PDK_ROOT)"))
+endif
+endif
+
+ifneq ($(filter $(FLOW_GOALS),$(GOALS)),)
+ifeq ($(wildcard $(FLOW_HOME)/Makefile),)
+$(error FLOW_HOME must name OpenROAD-flow-scripts' flow folder, which holds its Makefile (FLOW_HOME is "$(FLOW_HOME)"))
+endif
+endif
 
 .PHONY: all netlists rtl layout echo datasheet crossings test check clean
 
@@ -109,6 +133,7 @@ echo: all
 datasheet: all
 	-signoff run signoff/loirx.toml --only spec
 	$(PYTHON) -m loirx.plots build/signoff/loirx/spec doc
+	$(PYTHON) -m loirx.plots build/signoff/loirx/spec doc --recovery
 	$(PYTHON) -m loirx.results build/signoff/loirx/spec/values.csv doc/results.rst \
 	    --config signoff/loirx.limits.toml signoff/loirx.toml \
 	    --run "signoff run signoff/loirx.toml --only spec"
@@ -153,10 +178,14 @@ crossings: all
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, as in CI, and the target fails after the last one
+# where any of them failed.
 check: all test
-	signoff run signoff/loirx.toml
-	signoff run signoff/loirx_rx.toml
-	signoff run signoff/loirx_col.toml
+	status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

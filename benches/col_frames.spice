@@ -120,6 +120,9 @@ xcol vdd vddhv 0 0
 cload out 0 1p
 
 .control
+* Each burst ends four whole periods after its first rising edge (cycle 32),
+* and its last drive edge is tx falling at cycle 28. The post script reads
+* recovery 2.5 us after each, and the row judges cycle 32.
 save v(vdd) v(tx) v(vs0) v(vs3) v(out)
 tran 0.5n 26.6u 0 2n
 rusage trantime

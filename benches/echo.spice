@@ -71,6 +71,9 @@ let half_supply = supply / 2
 set half = $&half_supply
 
 * Frame instants
+* The burst ends four whole periods after its first rising edge (cycle 32).
+* Its last drive edge, tx falling at cycle 28, is half a period earlier. The
+* post script reads recovery 2.5 us after each, and the row judges cycle 32.
 meas tran t_burst when v(tx) = $half rise = 1
 let period = 52.083333e-9
 let burst_end = t_burst + 32 * period

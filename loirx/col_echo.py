@@ -9,14 +9,13 @@ import sys
 
 import numpy as np
 
-from loirx import measure, startup
+from loirx import echo, measure, startup
 
 # Frame timing
 BURST_FREQUENCY = 2.4e6
 BURST_PERIODS   = 4
 CLOCK_PERIOD    = 1 / 19.2e6
 ECHO_DELAY      = 5.84e-6
-RECOVERY_CHECK  = 2.5e-6
 REFERENCE_SPAN  = 0.3e-6
 BURST_SPAN      = BURST_PERIODS / BURST_FREQUENCY
 
@@ -94,9 +93,9 @@ def burst_starts(time, tx, level):
 
 # Frame figures
 
-def frame(time, vs, out, burst_start):
+def frame(time, tx, vs, out, burst_start, level):
     """Gain and recovery of one frame, as the channel's echo figures."""
-    burst_end = burst_start + BURST_SPAN
+    _, burst_end, last_edge = echo.burst_edges(time, tx, level, burst_start)
     echo_start = burst_start + ECHO_DELAY
     echo_stop = echo_start + BURST_SPAN
 
@@ -104,18 +103,11 @@ def frame(time, vs, out, burst_start):
     gain, delay = measure.echo_gain_db(
         time, vs, out, BURST_FREQUENCY, echo_start, echo_stop, inverting=True)
 
-    # Recovery at the worst phase of the ring
-    check = burst_end + RECOVERY_CHECK
+    result = {"gain_db": gain, "delay_ns": delay * 1e9,
+              "last_edge_cycles": (last_edge - burst_start) / CLOCK_PERIOD}
     reference = (echo_start - REFERENCE_SPAN, echo_start)
-    worst, offset, ring = measure.recovery_mv(
-        time, out, BURST_FREQUENCY, check, *reference)
-    return {
-        "gain_db":            gain,
-        "delay_ns":           delay * 1e9,
-        "recovery_mv":        worst,
-        "recovery_offset_mv": offset,
-        "recovery_ring_mv":   ring,
-    }
+    result.update(echo.recovery_figures(time, out, burst_end, last_edge, reference))
+    return result
 
 
 def wake(time, select, lna_out, burst_start, level):
@@ -151,7 +143,7 @@ def echo_figures(traces, level):
     require(traces, (TX, ROW_SELECT, source(0), OUT, LNA_OUT))
     time = traces["time"]
     burst_start = burst_starts(time, traces[TX], level)[0]
-    result = frame(time, traces[source(0)], traces[OUT], burst_start)
+    result = frame(time, traces[TX], traces[source(0)], traces[OUT], burst_start, level)
     settle, margin = wake(
         time, traces[ROW_SELECT], traces[LNA_OUT], burst_start, level)
     result["wake_settle_ns"] = settle * 1e9
@@ -168,8 +160,8 @@ def frames_figures(traces, level, pixels=(0, 3)):
     if starts.size != 2:
         raise measure.MeasureError(f"{starts.size} bursts where two are expected")
 
-    one = frame(time, traces[source(first)], traces[OUT], starts[0])
-    two = frame(time, traces[source(second)], traces[OUT], starts[1])
+    one = frame(time, traces[TX], traces[source(first)], traces[OUT], starts[0], level)
+    two = frame(time, traces[TX], traces[source(second)], traces[OUT], starts[1], level)
     result = {f"first_{name}": value for name, value in one.items()}
     result.update(two)
     result["gain_step_db"] = two["gain_db"] - one["gain_db"]

@@ -89,6 +89,26 @@ def first_crossing(time, value, level, rising=True):
     return time[i] + fraction * (time[i + 1] - time[i])
 
 
+def last_crossing(time, value, level, start, stop, rising=False):
+    """Time of the last crossing of level between start and stop, interpolated."""
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError(f"no samples from {start:.4g} to {stop:.4g} s")
+    t = time[mask]
+    v = value[mask]
+    above = v > level
+    if rising:
+        edges = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    if edges.size == 0:
+        kind = "rising" if rising else "falling"
+        raise MeasureError(f"no {kind} crossing of {level:g} from {start:.4g} to {stop:.4g} s")
+    i = edges[-1]
+    fraction = (level - v[i]) / (v[i + 1] - v[i])
+    return t[i] + fraction * (t[i + 1] - t[i])
+
+
 # Tone fit
 
 def fit_tone(time, value, frequency, start, stop):
@@ -134,6 +154,80 @@ def echo_gain_db(time, source, output, frequency, start, stop, inverting=False):
     return 20 * math.log10(output_amplitude / source_amplitude), delay
 
 
+# Decaying ring
+
+# The search runs over the ring's frequency, as a fraction of the nominal one,
+# and its decay across the window, in nepers. The PMUT's ring is at its damped
+# frequency, 2.6% under the burst's at Q 2.2, so the frequency is fitted.
+RING_FREQUENCY_SPAN = 0.15
+RING_DECAY_SPAN     = (-3.0, 10.0)
+RING_GRID           = (31, 131)
+RING_ZOOMS          = 6
+RING_FLOOR          = 1e-6
+
+
+def fit_ring(time, value, frequency, centre, start, stop):
+    """Least-squares fit of a decaying ring on an offset and a slope.
+
+    The model is c + s (t - centre) + exp(-(t - centre) / tau) (a cos + b sin)
+    at a frequency near the given one. The linear terms are solved for each
+    frequency and decay on a grid, which is then narrowed around the best.
+    The samples are weighted by their time step.
+    Returns (envelope at centre, offset at centre, tau in s, frequency in Hz).
+    """
+    if not start <= centre <= stop:
+        raise MeasureError(f"fit centre {centre:.4g} s lies outside its window")
+    mask = window(time, start, stop)
+    span = stop - start
+    x = (time[mask] - centre) / span
+    y = value[mask]
+    weight = np.sqrt(np.gradient(time[mask]) / np.mean(np.gradient(time[mask])))
+    yw = y * weight
+
+    def solve(ratio, decay):
+        phase = 2 * math.pi * frequency * ratio * span * x
+        envelope = np.exp(-decay * x)
+        basis = np.column_stack([
+            np.ones_like(x), x, envelope * np.cos(phase), envelope * np.sin(phase)])
+        solution, _, rank, _ = np.linalg.lstsq(basis * weight[:, None], yw, rcond=None)
+        if rank < 4:
+            raise MeasureError("ring fit is singular; the window is too short")
+        residual = basis @ solution - y
+        return float(np.sum(weight**2 * residual**2)), solution
+
+    ratios = np.linspace(1 - RING_FREQUENCY_SPAN, 1 + RING_FREQUENCY_SPAN, RING_GRID[0])
+    decays = np.linspace(*RING_DECAY_SPAN, RING_GRID[1])
+    ratio_step = ratio_grid = ratios[1] - ratios[0]
+    decay_step = decay_grid = decays[1] - decays[0]
+    best = None
+    for _ in range(RING_ZOOMS + 1):
+        for ratio in ratios:
+            for decay in decays:
+                error, solution = solve(ratio, decay)
+                if best is None or error < best[0]:
+                    best = (error, ratio, decay, solution)
+        _, ratio, decay, _ = best
+        ratio_step /= 4
+        decay_step /= 4
+        ratios = ratio + ratio_step * np.arange(-4, 5)
+        decays = decay + decay_step * np.arange(-4, 5)
+
+    # A ring pinned to the edge of the search is not the one modelled. An
+    # offset alone fits at any frequency, so only a ring above 1 uV and clear
+    # of the residual counts.
+    error, ratio, decay, (offset, _, cosine, sine) = best
+    envelope = math.hypot(cosine, sine)
+    edge = (abs(ratio - 1) > RING_FREQUENCY_SPAN - ratio_grid
+            or not RING_DECAY_SPAN[0] + decay_grid < decay < RING_DECAY_SPAN[1] - decay_grid)
+    residual = math.sqrt(error / np.sum(weight**2))
+    if edge and envelope > max(10 * residual, RING_FLOOR):
+        raise MeasureError(
+            f"ring at {frequency * ratio:.4g} Hz, decay {decay:.3g} over the window, "
+            f"lies at the edge of the fit's search")
+    tau = span / decay if decay != 0 else math.inf
+    return envelope, offset, tau, frequency * ratio
+
+
 # Recovery
 
 def mean_over(time, value, start, stop):
@@ -154,14 +248,21 @@ def recovery_point_mv(time, output, check_time, reference_start, reference_stop)
 def recovery_mv(time, output, frequency, check_time, reference_start, reference_stop):
     """Worst phase of the output at check_time against the reference mean, in mV.
 
-    Offset and ring are fitted over one period of frequency centred on the
+    A decaying ring is fitted over one period of frequency centred on the
     check. A single sample there can land on a zero crossing of the ring, so
-    the worst phase is the offset error plus the ring's amplitude.
-    Returns (worst, offset error, ring amplitude).
+    the worst phase is the offset's magnitude plus the ring's envelope at the
+    check. A ring of constant amplitude would turn the decay into offset.
+    Returns a dict of the worst phase, the envelope and the signed offset in
+    mV, the ring's time constant in ns and its frequency in MHz.
     """
     half = 0.5 / frequency
-    ring, _, offset, _ = fit_tone(
-        time, output, frequency, check_time - half, check_time + half)
-    mean = mean_over(time, output, reference_start, reference_stop)
-    error = abs(offset - mean)
-    return 1e3 * (error + ring), 1e3 * error, 1e3 * ring
+    envelope, level, tau, ring = fit_ring(
+        time, output, frequency, check_time, check_time - half, check_time + half)
+    offset = level - mean_over(time, output, reference_start, reference_stop)
+    return {
+        "mv":          1e3 * (abs(offset) + envelope),
+        "envelope_mv": 1e3 * envelope,
+        "offset_mv":   1e3 * offset,
+        "tau_ns":      1e9 * tau,
+        "ring_mhz":    1e-6 * ring,
+    }

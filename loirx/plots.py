@@ -61,6 +61,43 @@ def echo_frame(traces, path):
     figure.savefig(path, dpi=80)
 
 
+def recovery_curve(traces, after):
+    """Recovery against time after the burst end, from a ring fit at each time."""
+    time = traces["time"]
+    start, end, _ = echo.burst_edges(time, traces["v(tx)"], 0.9)
+    echo_start = start + echo.ECHO_DELAY
+    reference = (echo_start - echo.REFERENCE_SPAN, echo_start)
+    return np.array([measure.recovery_mv(time, traces["v(out)"], echo.BURST_FREQUENCY,
+                                         end + at, *reference)["mv"] for at in after])
+
+
+def recovery_plot(folder, path):
+    """Envelope plus offset after the burst at every corner, with the limit."""
+    plt = pyplot()
+    # The first fit window must start after SW2 opens, 1.98 us after the end.
+    after = np.arange(2.28e-6, 3.6e-6, 0.08e-6)
+    last_edge = echo.RECOVERY_CHECK - 4 * echo.CLOCK_PERIOD
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for corner in CORNERS:
+        traces = measure.read_traces(os.path.join(folder, "echo", corner, "echo.txt"))
+        axis.plot(1e6 * after, recovery_curve(traces, after), label=corner, linewidth=0.9)
+    axis.axhline(5, color="black", linewidth=0.8)
+    axis.axvline(1e6 * echo.RECOVERY_CHECK, color="grey", linewidth=0.8)
+    axis.axvline(1e6 * last_edge, color="grey", linewidth=0.8, linestyle="--")
+    axis.text(1e6 * echo.RECOVERY_CHECK, 12, " check", fontsize=7)
+    axis.text(1e6 * last_edge, 0.3, " check from the last edge", fontsize=7)
+    axis.text(1e6 * after[-1], 5.3, "5 mV ", fontsize=7, ha="right")
+    axis.set_yscale("log")
+    axis.set_ylim(0.2, 20)
+    axis.set_xlabel("Time after the burst end, cycle 32 (us)")
+    axis.set_ylabel("Envelope plus offset at out (mV)")
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.suptitle(f"Extracted core, ring fitted over one period.\n{SOURCE}", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def gain_plot(folder, path):
     """Channel gain against frequency at every corner, from the model bench."""
     plt = pyplot()
@@ -114,8 +151,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots")
     parser.add_argument("runs", help="spec folder of a signoff run of signoff/loirx.toml")
     parser.add_argument("output", help="folder for the plots and the SNR table")
+    parser.add_argument("--recovery", action="store_true",
+                        help="only the recovery plot, recovery.png")
     args = parser.parse_args(argv)
     try:
+        if args.recovery:
+            recovery_plot(args.runs, os.path.join(args.output, "recovery.png"))
+            return 0
         echo_frame(measure.read_traces(os.path.join(args.runs, "echo", "tt", "echo.txt")),
                    os.path.join(args.output, "echo_tt.png"))
         gain_plot(args.runs, os.path.join(args.output, "gain.png"))

@@ -52,6 +52,16 @@ def ring(time, start, amplitude):
     return amplitude * np.sin(2 * math.pi * F * (time - end)) * after
 
 
+def decaying_ring(time, start, envelope, offset, tau=0.29e-6):
+    """A 2.35 MHz ring from SW2's release on an offset, given at the check."""
+    end = start + 4 / F
+    check = end + 2.5e-6
+    after = (time > end + 2.0e-6) & (time < end + 3.5e-6)
+    since = time - check
+    ring = envelope * np.exp(-since / tau) * np.cos(2 * math.pi * 2.35e6 * since + 0.8)
+    return (offset + ring) * after
+
+
 # Column echo
 
 def echo_frame(path, wake_tau=50e-9, names=None):
@@ -85,6 +95,25 @@ def test_echo_gain_recovery_and_wake(tmp_path):
     settle = 50e-9 * math.log(0.5 / 0.01)
     assert result["wake_settle_ns"] == pytest.approx(settle * 1e9, abs=3.5)
     assert result["wake_margin_ns"] == pytest.approx((0.8e-6 - settle) * 1e9, abs=3.5)
+
+
+@pytest.mark.parametrize("offset", [0.5e-3, -0.5e-3])
+def test_echo_recovery_reads_a_decaying_ring_at_the_four_period_end(tmp_path, offset):
+    path = echo_frame(tmp_path / "col_echo.txt")
+    traces = measure.read_traces(path)
+    time = traces["time"]
+    traces["v(out)"] = channel(time, traces["v(vs0)"], 20.0) + decaying_ring(
+        time, 1.8e-6, 2.4e-3, offset)
+    result = col_echo.echo_figures(traces, 0.9)
+    assert result["last_edge_cycles"] == pytest.approx(28.0, abs=0.1)
+    assert result["recovery_envelope_mv"] == pytest.approx(2.4, rel=0.02)
+    assert result["recovery_offset_mv"] == pytest.approx(1e3 * offset, abs=0.02)
+    assert result["recovery_mv"] == pytest.approx(2.9, rel=0.02)
+    assert result["recovery_tau_ns"] == pytest.approx(290, rel=0.03)
+    assert result["recovery_last_edge_mv"] == pytest.approx(
+        0.5 + 2.4 * math.exp(0.5 / F / 0.29e-6), rel=0.02)
+    assert result["recovery_early_mv"] == pytest.approx(
+        0.5 + 2.4 * math.exp(0.2e-6 / 0.29e-6), rel=0.02)
 
 
 def test_wake_past_the_burst_start_gives_a_negative_margin(tmp_path):
@@ -160,6 +189,25 @@ def test_frames_difference_in_both_orders(tmp_path, first_db, second_db):
     assert result["first_recovery_mv"] == pytest.approx(3.0, rel=0.01)
     assert result["recovery_mv"] == pytest.approx(1.0, rel=0.01)
     assert result["recovery_step_mv"] == pytest.approx(-2.0, rel=0.02)
+
+
+@pytest.mark.parametrize("first, second", [((3e-3, -0.4e-3), (1e-3, 0.6e-3)),
+                                           ((1e-3, 0.6e-3), (3e-3, -0.4e-3))])
+def test_frames_decaying_rings_in_both_orders(tmp_path, first, second):
+    starts = (1.8e-6, 16.9e-6)
+    traces = measure.read_traces(two_frames(tmp_path / "col_frames.txt", 20.0, 20.0))
+    time = traces["time"]
+    traces["v(out)"] = 1.3 + channel(time, traces["v(vs0)"], 20.0, 0.0) + channel(
+        time, traces["v(vs3)"], 20.0, 0.0)
+    traces["v(out)"] += decaying_ring(time, starts[0], *first)
+    traces["v(out)"] += decaying_ring(time, starts[1], *second)
+    result = col_echo.frames_figures(traces, 0.9)
+    assert result["first_recovery_envelope_mv"] == pytest.approx(1e3 * first[0], rel=0.02)
+    assert result["first_recovery_offset_mv"] == pytest.approx(1e3 * first[1], abs=0.02)
+    assert result["recovery_envelope_mv"] == pytest.approx(1e3 * second[0], rel=0.02)
+    assert result["recovery_offset_mv"] == pytest.approx(1e3 * second[1], abs=0.02)
+    step = 1e3 * (sum(map(abs, second)) - sum(map(abs, first)))
+    assert result["recovery_step_mv"] == pytest.approx(step, rel=0.02)
 
 
 def test_one_frame_where_two_are_expected_fails(tmp_path):

@@ -94,50 +94,83 @@ def test_no_edge_fails():
         measure.first_crossing(time, np.zeros_like(time), 0.9)
 
 
-def test_recovery_of_a_settling_output():
+TAU = 0.29e-6
+CHECK = 4e-6
+REFERENCE = (7e-6, 7.3e-6)
+
+
+def decaying_ring(time, envelope, offset, phase, frequency=F, tau=TAU):
+    """A ring of the given envelope at the check on an offset, both cut at 5 us."""
+    since = time - CHECK
+    ring = envelope * np.exp(-since / tau) * np.cos(2 * math.pi * frequency * since + phase)
+    return 0.8 + (offset + ring) * (time < 5e-6)
+
+
+@pytest.mark.parametrize("frequency", [F, 2.34e6])
+@pytest.mark.parametrize("phase", [0.0, 1.2, 2.5, -2.0])
+@pytest.mark.parametrize("offset", [0.6e-3, -0.6e-3])
+def test_recovery_reads_the_envelope_and_offset_of_a_decaying_ring(frequency, phase, offset):
     time = uneven_time(9e-6)
-    output = 0.8 + 4e-3 * np.exp(-time / 1e-6)
-    worst, offset, ring = measure.recovery_mv(time, output, F, 4e-6, 7e-6, 7.3e-6)
-    expected = 4.0 * (math.exp(-4) - math.exp(-7.15))
-    assert worst == pytest.approx(expected, rel=2e-2)
-    assert offset == pytest.approx(expected, rel=2e-2)
-    assert ring < 0.01 * expected
+    output = decaying_ring(time, 2.4e-3, offset, phase, frequency)
+    result = measure.recovery_mv(time, output, F, CHECK, *REFERENCE)
+    assert result["envelope_mv"] == pytest.approx(2.4, rel=0.02)
+    assert result["offset_mv"] == pytest.approx(1e3 * offset, abs=0.02)
+    assert result["mv"] == pytest.approx(3.0, rel=0.02)
+    assert result["tau_ns"] == pytest.approx(290, rel=0.03)
+    assert result["ring_mhz"] == pytest.approx(frequency / 1e6, rel=3e-3)
+
+
+@pytest.mark.parametrize("shift", [-0.2e-6, 0.2e-6])
+def test_recovery_envelope_follows_the_check_in_both_directions(shift):
+    time = uneven_time(9e-6)
+    output = decaying_ring(time, 2.4e-3, 0.0, 0.7)
+    result = measure.recovery_mv(time, output, F, CHECK + shift, *REFERENCE)
+    assert result["envelope_mv"] == pytest.approx(2.4 * math.exp(-shift / TAU), rel=0.02)
+
+
+def test_recovery_of_a_growing_ring_reads_its_envelope_and_sign_of_decay():
+    time = uneven_time(9e-6)
+    output = decaying_ring(time, 1.5e-3, 0.0, 0.3, tau=-0.6e-6)
+    result = measure.recovery_mv(time, output, F, CHECK, *REFERENCE)
+    assert result["envelope_mv"] == pytest.approx(1.5, rel=0.02)
+    assert result["tau_ns"] == pytest.approx(-600, rel=0.03)
+
+
+def test_recovery_of_a_constant_tone():
+    time = uneven_time(9e-6)
+    output = 0.8 + 2e-3 * np.sin(2 * math.pi * F * time + 0.4) * (time < 5e-6)
+    result = measure.recovery_mv(time, output, F, CHECK, *REFERENCE)
+    assert result["envelope_mv"] == pytest.approx(2.0, rel=2e-3)
+    assert abs(result["offset_mv"]) < 2e-3
+    assert abs(result["tau_ns"]) > 1e5
+    assert result["mv"] == pytest.approx(2.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("frequency", [1.9e6, 3.0e6])
+def test_recovery_of_a_ring_outside_the_search_fails(frequency):
+    time = uneven_time(9e-6)
+    output = decaying_ring(time, 2.4e-3, 0.0, 0.3, frequency)
+    with pytest.raises(measure.MeasureError, match="edge"):
+        measure.recovery_mv(time, output, F, CHECK, *REFERENCE)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_recovery_of_an_offset_alone_in_either_sign(sign):
     time = uneven_time(9e-6)
     output = 0.8 + sign * 3e-3 * (time < 5e-6)
-    worst, offset, ring = measure.recovery_mv(time, output, F, 4e-6, 7e-6, 7.3e-6)
-    assert worst == pytest.approx(3.0, rel=1e-3)
-    assert offset == pytest.approx(3.0, rel=1e-3)
-    assert ring < 1e-3
+    result = measure.recovery_mv(time, output, F, CHECK, *REFERENCE)
+    assert result["offset_mv"] == pytest.approx(sign * 3.0, rel=1e-3)
+    assert result["envelope_mv"] < 1e-3
+    assert result["mv"] == pytest.approx(3.0, rel=1e-3)
 
 
-def test_recovery_reads_a_ring_that_crosses_zero_at_the_check():
-    # 3 mV at the check, decaying with 4 us, cut before the reference. The
-    # decay leaks about A / (omega tau) into the fitted offset.
+def test_recovery_of_a_settling_output():
     time = uneven_time(9e-6)
-    ring = 3e-3 * np.exp(-(time - 4e-6) / 4e-6) * np.sin(2 * math.pi * F * (time - 4e-6))
-    output = 0.8 + ring * (time < 6e-6)
-    worst, offset, amplitude = measure.recovery_mv(time, output, F, 4e-6, 7e-6, 7.3e-6)
-    assert worst == pytest.approx(3.0, rel=3e-2)
-    assert amplitude == pytest.approx(3.0, rel=1e-2)
-    assert offset < 0.1
-    assert measure.recovery_point_mv(time, output, 4e-6, 7e-6, 7.3e-6) < 0.05
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_recovery_adds_offset_and_ring_in_either_sign(sign):
-    time = uneven_time(9e-6)
-    settling = (time < 5e-6) * (sign * 2e-3 + 1.5e-3 * np.cos(2 * math.pi * F * (time - 4e-6)))
-    output = 0.8 + settling
-    worst, offset, ring = measure.recovery_mv(time, output, F, 4e-6, 7e-6, 7.3e-6)
-    assert offset == pytest.approx(2.0, rel=1e-3)
-    assert ring == pytest.approx(1.5, rel=1e-3)
-    assert worst == pytest.approx(3.5, rel=1e-3)
-    point = measure.recovery_point_mv(time, output, 4e-6, 7e-6, 7.3e-6)
-    assert point == pytest.approx(abs(sign * 2.0 + 1.5), rel=1e-3)
+    output = 0.8 + 4e-3 * np.exp(-time / 1e-6)
+    result = measure.recovery_mv(time, output, F, CHECK, *REFERENCE)
+    expected = 4.0 * (math.exp(-4) - math.exp(-7.15))
+    assert result["offset_mv"] == pytest.approx(expected, rel=2e-2)
+    assert result["envelope_mv"] < 0.02 * expected
 
 
 def test_single_point_sign_does_not_matter():
@@ -168,6 +201,16 @@ def test_recovery_on_too_few_samples_fails():
         measure.recovery_mv(time, np.full_like(time, 0.8), F, 4e-6, 7e-6, 7.3e-6)
 
 
+def test_last_crossing_picks_the_last_fall():
+    time = np.linspace(0, 10e-9, 11)
+    value = np.array([0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8, 0, 0, 0], float)
+    assert measure.last_crossing(time, value, 0.9, 0, 10e-9) == pytest.approx(7.5e-9)
+    assert measure.last_crossing(time, value, 0.9, 0, 10e-9, rising=True) == pytest.approx(5.5e-9)
+    assert measure.last_crossing(time, value, 0.9, 0, 6e-9) == pytest.approx(3.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.last_crossing(time, value, 0.9, 8e-9, 10e-9)
+
+
 # Trace files
 
 @pytest.mark.parametrize("name", ["echo_garbled.txt", "echo_short_row.txt"])
@@ -191,34 +234,59 @@ def test_echo_command_fails_on_a_garbled_file(capsys):
     assert echo.main([str(CASES / "echo_garbled.txt")]) == 1
 
 
-def test_echo_figures_on_a_synthetic_frame(tmp_path):
+def synthetic_frame(path, periods=4):
+    """A frame whose ring has 3 mV of envelope 2.5 us after the burst end."""
     time = uneven_time(11e-6)
     start = 1e-6
-    tx = 1.8 * ((time > start) & (time < start + 1.6667e-6)
+    tx = 1.8 * ((time > start) & (time < start + periods / F)
                 & (np.sin(2 * math.pi * F * (time - start)) > 0))
     echo_at = start + 5.84e-6
     burst = (time > echo_at) & (time < echo_at + 4 / F)
     vs = 2e-4 * np.sin(2 * math.pi * F * (time - echo_at)) * burst
     out = 0.75 - 10 ** (19 / 20) * np.interp(time - 25e-9, time, vs)
-    out = out + 2e-3 * np.exp(-(time - start) / 0.8e-6) * (time > start)
 
-    # Ring with a zero crossing at the check, 2.49 mV there
-    ringing = (time > start) & (time < start + 5e-6)
-    out = out + 20e-3 * np.exp(-(time - start) / 2e-6) * np.sin(
-        2 * math.pi * F * (time - start)) * ringing
-
-    path = tmp_path / "echo.txt"
+    # Ring from SW2's release, 0.4 mV under the level before the echo
+    check = start + 4 / F + 2.5e-6
+    ringing = (time > start + 3.6e-6) & (time < start + 5.5e-6)
+    out = out + ringing * (-0.4e-3 + 3e-3 * np.exp(-(time - check) / 0.3e-6)
+                           * np.sin(2 * math.pi * 2.35e6 * (time - check) + 0.5))
     np.savetxt(path, np.column_stack([time, tx, vs, out]),
                header="time v(tx) v(vs) v(out)", comments="")
-    result = echo.figures(measure.read_traces(path), 0.9)
+    return path
+
+
+def test_echo_figures_on_a_synthetic_frame(tmp_path):
+    result = echo.figures(measure.read_traces(synthetic_frame(tmp_path / "echo.txt")), 0.9)
     assert result["gain_db"] == pytest.approx(19.0, abs=0.1)
     assert result["delay_ns"] == pytest.approx(25.0, abs=2.0)
+    assert result["last_edge_cycles"] == pytest.approx(28.0, abs=0.1)
 
-    ring = 20 * math.exp(-(1.6667e-6 + 2.5e-6) / 2e-6)
-    assert result["recovery_ring_mv"] == pytest.approx(ring, rel=0.02)
-    assert result["recovery_offset_mv"] < 0.1
-    assert result["recovery_mv"] == pytest.approx(ring, rel=0.05)
-    assert result["recovery_point_mv"] < 0.05
+    assert result["recovery_envelope_mv"] == pytest.approx(3.0, rel=0.02)
+    assert result["recovery_offset_mv"] == pytest.approx(-0.4, abs=0.02)
+    assert result["recovery_mv"] == pytest.approx(3.4, rel=0.02)
+    assert result["recovery_tau_ns"] == pytest.approx(300, rel=0.03)
+
+    # Half a period earlier from the last drive edge, 0.2 us earlier before
+    # the check
+    last_edge = 0.4 + 3.0 * math.exp(0.5 / F / 0.3e-6)
+    early = 0.4 + 3.0 * math.exp(0.2e-6 / 0.3e-6)
+    assert result["recovery_last_edge_mv"] == pytest.approx(last_edge, rel=0.02)
+    assert result["recovery_early_mv"] == pytest.approx(early, rel=0.02)
+
+
+def test_burst_longer_than_four_periods_fails(tmp_path):
+    path = synthetic_frame(tmp_path / "echo.txt", periods=5)
+    with pytest.raises(measure.MeasureError, match="four periods"):
+        echo.figures(measure.read_traces(path), 0.9)
+
+
+def test_echo_case_without_tx_fails():
+    with pytest.raises(measure.MeasureError, match="v\\(tx\\)"):
+        echo.figures(measure.read_traces(CASES / "echo_no_tx.txt"), 0.9)
+
+
+def test_echo_command_fails_on_a_garbled_ring(capsys):
+    assert echo.main([str(CASES / "echo_garbled_ring.txt")]) == 1
 
 
 # Output level before the echo
