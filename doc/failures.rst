@@ -116,3 +116,12 @@ Each failure met while designing the channel is kept here with its cause and fix
    * - Shunt and series switch both on for 0.72 ns after a reset in the receive window (``col_reset`` at tt, before the fix)
      - The asynchronous reset set the shunt and cleared the series switch on one edge, and the level shifter turns the shunt on faster than it turns the series switch off. The row select also fell before the series switch had opened.
      - The reset clears ``tx`` and the series switch at once and closes the shunt, SW2 and the row on later clock edges. The overlap is 0 and the shunt closes 127 ns after the series switch opens. The planted fault ``col_reset_shunt_early`` puts the shunt back on ``rst_n``.
+   * - SNR 26.67 dB at ss_hot against the 27 dB stretch row
+     - The LNA's NMOS at L 0.5 um put 24.4 x 0.5 um of gate on ``lna_in`` for the current that it gave, and at ss_hot the self-biased inverter runs at about 0.6 of its tt current.
+     - NMOS at L 0.35 um, same width: 27.48 dB at ss_hot, 0.854 mW at tt. Its out via1 arrays became one column of four cuts on the tighter finger pitch.
+   * - Recovery figure that halved or doubled for every 0.2 us that the check moved
+     - The constant-amplitude sine fitted over one period could not follow the ring's 292 ns decay and read part of it as offset (+1 mV reported against about -0.4 mV).
+     - A decaying ring with its decay and frequency free, whose envelope at the check and offset are printed apart. The PMUT rings at its damped 2.35 MHz, not at 2.4 MHz, so the frequency is fitted too.
+   * - Start-up 0 ns at every corner
+     - The settling clock started at a constant time in the script, inside the 1 us rail ramps, so settling during the ramp was never counted.
+     - 10 ns rail steps in both orders, timed from the later rail's own 99% crossing in the traces, and a slow vdd judged on the safe state. The figure is now 257 to 266 ns.

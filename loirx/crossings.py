@@ -11,6 +11,9 @@ import sys
 from loirx.measure import MeasureError
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
+# signoff sim cuts a long list of figures short and says how many it left out.
+CUT = re.compile(r"^(.*) and (\d+) more$")
+HIDDEN = "figures not printed"
 
 
 # Run logs
@@ -35,6 +38,10 @@ def read_log(path, bench, corners):
             continue
         corner, text = match.groups()
         values = {}
+        cut = CUT.match(text)
+        if cut:
+            text = cut.group(1)
+            values[HIDDEN] = float(cut.group(2))
         for pair in text.split(", "):
             found = FIGURE.match(pair.strip())
             if not found:

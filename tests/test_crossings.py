@@ -92,3 +92,15 @@ def test_command_needs_its_arguments(tmp_path):
     with pytest.raises(SystemExit) as raised:
         main(["crossings", CASES, "ac", ",".join(CORNERS)])
     assert raised.value.code == 2
+
+
+def test_list_cut_short_by_signoff_keeps_its_count():
+    figures, _ = read_log(case("cut.txt"), "noise", CORNERS)
+    assert figures["ss_cold"]["share_rest_pct"] == 0.322
+    assert figures["ss_cold"]["figures not printed"] == 2
+    assert "figures not printed" not in figures["ff_hot_rc_high"]
+
+
+def test_garbled_count_of_figures_left_out_fails():
+    with pytest.raises(MeasureError, match="unparsed"):
+        read_log(case("cut_garbled.txt"), "noise", CORNERS)
