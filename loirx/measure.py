@@ -74,19 +74,24 @@ def window(time, start, stop):
 
 # Edges
 
-def first_crossing(time, value, level, rising=True):
-    """Time of the first crossing of level, interpolated."""
+def crossings(time, value, level, rising):
+    """Times of every crossing of level in one direction, interpolated."""
     above = value > level
     if rising:
         edges = np.nonzero(~above[:-1] & above[1:])[0]
     else:
         edges = np.nonzero(above[:-1] & ~above[1:])[0]
-    if edges.size == 0:
+    fraction = (level - value[edges]) / (value[edges + 1] - value[edges])
+    return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
+def first_crossing(time, value, level, rising=True):
+    """Time of the first crossing of level, interpolated."""
+    found = crossings(time, value, level, rising)
+    if found.size == 0:
         kind = "rising" if rising else "falling"
         raise MeasureError(f"no {kind} crossing of {level:g}")
-    i = edges[0]
-    fraction = (level - value[i]) / (value[i + 1] - value[i])
-    return time[i] + fraction * (time[i + 1] - time[i])
+    return found[0]
 
 
 def last_crossing(time, value, level, start, stop, rising=False):
@@ -94,19 +99,11 @@ def last_crossing(time, value, level, start, stop, rising=False):
     mask = (time >= start) & (time <= stop)
     if np.count_nonzero(mask) < 2:
         raise MeasureError(f"no samples from {start:.4g} to {stop:.4g} s")
-    t = time[mask]
-    v = value[mask]
-    above = v > level
-    if rising:
-        edges = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        edges = np.nonzero(above[:-1] & ~above[1:])[0]
-    if edges.size == 0:
+    found = crossings(time[mask], value[mask], level, rising)
+    if found.size == 0:
         kind = "rising" if rising else "falling"
         raise MeasureError(f"no {kind} crossing of {level:g} from {start:.4g} to {stop:.4g} s")
-    i = edges[-1]
-    fraction = (level - v[i]) / (v[i + 1] - v[i])
-    return t[i] + fraction * (t[i + 1] - t[i])
+    return found[-1]
 
 
 # Tone fit
