@@ -119,7 +119,7 @@ Over six mismatch samples at tt the far pixel's gain spans 20.706 to 20.736 dB a
 
 ## 4 Running
 
-The project needs the sign-off command `signoff`, which runs the benches at the corners of the specification and judges each figure. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every miss is on the pending list. It also needs ngspice 45 with d_cosim and Icarus support, Icarus Verilog, xschem, Magic, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and Python 3 with the packages of `requirements.txt`. `make all` builds the leaf netlists, the sequencer, the layout of the five leaves and the core, and the core's schematic for LVS.
+The project needs the sign-off command `signoff`, which runs the benches at the corners of the specification and judges each figure. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every miss is on the pending list. It also needs ngspice 45 with d_cosim and Icarus support, Icarus Verilog, xschem, Magic, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and Python 3 with the packages of `requirements.txt`. `make all` builds the leaf netlists, both sequencers, the layout of the leaves, the core, the pixel tile and the column, their schematics for LVS, and the LEF views of the core and the column.
 
 The main job, the pulse-echo bench at tt, builds the netlists and the sequencer and runs the whole channel:
 
@@ -133,7 +133,7 @@ The tests of the measurements:
 make test
 ```
 
-`make check` runs the tests and the sign-off of the three configurations. `.ci/run` installs what it uses, builds from source, runs the tests and signs off every configuration in `signoff/`. `make crossings` runs each block's bench at the seven corner crossings outside CI and writes `doc/crossings.rst`, and the column's short benches into `doc/col_crossings.rst`. `make datasheet` reruns every row and writes the datasheet's tables and plots. `python3 -m loirx.model PARAMETERS.json ... --table T.rst --plot P.png` predicts the SNR against echo pressure and input capacitance from the model bench's parameter files.
+`make check` runs the tests and the sign-off of every configuration in `signoff/`, as CI does, and make stops with a message naming `PDK_ROOT` or `FLOW_HOME` where either does not hold the kit or the flow. `.ci/run` installs what it uses, builds from source, runs the tests and signs off every configuration in `signoff/`. `make crossings` runs each block's bench at the seven corner crossings outside CI and writes `doc/crossings.rst`, and the column's short benches into `doc/col_crossings.rst`. `make datasheet` reruns every row and writes the datasheet's tables and plots. `python3 -m loirx.model PARAMETERS.json ... --table T.rst --plot P.png` predicts the SNR against echo pressure and input capacitance from the model bench's parameter files.
 
 ## 5 Files
 
