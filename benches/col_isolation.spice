@@ -141,6 +141,7 @@ meas ac leak_pcom_db find vdb(out_p) at=2.4meg
 meas ac leak_vss_db find vdb(out_v) at=2.4meg
 meas ac pcom_far_db find vdb(pcom_p0) at=2.4meg
 meas ac vss_far_db find vdb(vss_v0) at=2.4meg
-print gain_pcom_db gain_vss_db leak_pcom_db leak_vss_db pcom_far_db vss_far_db
+meas ac lna_ground_far_db find vdb(vss_p0) at=2.4meg
+print gain_pcom_db gain_vss_db leak_pcom_db leak_vss_db pcom_far_db vss_far_db lna_ground_far_db
 .endc
 .end

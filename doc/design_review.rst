@@ -261,7 +261,7 @@ The fourth round read the drawn column as an integrator meets it, with its rails
      - A shunt's own ground separates nothing unless the PMUT's common electrode returns with it, and the bench tied every PMUT to the ideal ground.
      - high
      - ``pcom``, a 17.2 um metal5 plate (0.135 ohm a tile), takes every tile's PMUT common and shunt source and joins vss at the foot only. The isolation bench references each PMUT to its own tile's ``pcom``, gives the outer electrode an echo of its own behind C_OUTER, and returns the pulser at the foot. A second case has each tile's shunt and PMUT on its vss.
-     - ``col_isolation``: 98.3 to 98.4 dB with ``pcom``. The vss case reads 97.6 dB at fs_cold, 0.7 dB worse, and 101.5 to 123.0 dB at the other corners, better, because the far tile's vss moves 27 dB more than ``pcom`` but the LNA rejects a ground move shared with its own PMUT by 26 to 52 dB. The own row ``col_isolation_return`` is pending, and what ``pcom`` removes is the burst and echo current in the LNAs' ground
+     - ``col_isolation``: 98.3 to 98.4 dB with ``pcom``. The vss case reads 97.6 dB at fs_cold, 0.7 dB worse, and 101.5 to 123.0 dB at the other corners, better, because the far tile's vss moves 27 dB more than ``pcom`` but the LNA rejects a ground move shared with its own PMUT by 26 to 52 dB. The own row ``col_isolation_return`` is pending. What ``pcom`` removes is the burst and echo current in the LNAs' ground: the far LNA's vss moves by -122.9 to -128.9 dB of a neighbour's source with ``pcom``, against -71.2 dB with the shunts on vss
    * - R49
      - A LEF whose supply pins are whole rails lets an integrator feed vss at the far end, through every LNA's ground.
      - medium

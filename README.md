@@ -115,7 +115,7 @@ The column's rows are the project's own. The figures below come from `signoff ru
 | Second frame's gain less the first's (dB) | within 0.2 | 0.0000 | | | | | `col_frames` |
 | Shunt and series switch both on after a reset in the receive window (ns) | 0 | 0 | | | | | `col_reset` |
 
-Over six mismatch samples at tt the far pixel's gain spans 20.706 to 20.736 dB and the select's pole 422 to 498 MHz. The isolation bench places each rail's resistance between the extracted tiles from the widths that the layout scripts draw. With each tile's shunt and PMUT on its own vss instead of `pcom`, the same bench reads 97.6 dB at fs_cold but 101.5 to 123.0 dB at the other corners, because the LNA rejects a ground move shared with its own PMUT by 26 to 52 dB, so the own row that asks `pcom` to read better at every corner stays pending. What `pcom` removes is the burst and echo current in the LNAs' ground. The column model's rail term gives 98.2 dB at eight pixels and 48.9 dB at 128, and the datasheet states the integration rule: at most 37.8 mohm a tile from any tile's `pcom` to the foot, with the PMUT array's own common plate, for 60 dB at 128 pixels.
+Over six mismatch samples at tt the far pixel's gain spans 20.706 to 20.736 dB and the select's pole 422 to 498 MHz. The isolation bench places each rail's resistance between the extracted tiles from the widths that the layout scripts draw. With each tile's shunt and PMUT on its own vss instead of `pcom`, the same bench reads 97.6 dB at fs_cold but 101.5 to 123.0 dB at the other corners, because the LNA rejects a ground move shared with its own PMUT by 26 to 52 dB, so the own row that asks `pcom` to read better at every corner stays pending. What `pcom` removes is the burst and echo current in the LNAs' ground: the far LNA's vss moves by -122.9 to -128.9 dB of a neighbour's source with `pcom`, against -71.2 dB with the shunts on vss. The column model's rail term gives 98.2 dB at eight pixels and 48.9 dB at 128, and the datasheet states the integration rule: at most 37.8 mohm a tile from any tile's `pcom` to the foot, with the PMUT array's own common plate, for 60 dB at 128 pixels.
 
 ## 4 Running
 
