@@ -99,7 +99,7 @@ The pending list `signoff/pending` holds no row, since every row is met and ever
 
 The column is drawn: one Magic script draws the pixel as a tile 56.9 um wide and 80 um tall, the PMUT's pitch, from the channel's leaves and three more (the power gate, the select and the gating logic), and another repeats it eight times with the follower at the foot, 57 x 674 um in all. A metal4 channel on the tile's left carries the supplies, the frame lines and eight `row_sel` tracks, and each tile taps its own track, so every tile is drawn alike. `pcom` is a 17.2 um metal5 plate over that channel, 0.135 ohm a tile. `col` runs alone on metal4 at the right edge, at least 6 um from every other line. The column is signed off in `signoff/loirx_col_core.toml` (zero DRC errors in Magic and KLayout, LVS match of the tile and the column, its LEF checked, and the planted fault `col_row_sel_exchanged`, two tiles' `row_sel` taps exchanged, caught by LVS), and every row in `signoff/loirx_col.toml` simulates the extracted column. The core and the column have LEF views (`lef/`) that block metal1 to metal5 over the whole block but at the pins, with the supply pins at the edge (the column's at its foot) and their use given, each checked against the one built from the layout and by `loirx/lef.py` in `make test`, and Verilog stubs (`verilog/`).
 
-The column's rows are the project's own. The figures below come from `signoff run signoff/loirx_col.toml --only spec` on 2026-12-23, with the selected pixel at the far end of `col`. A whole `signoff run signoff/loirx_col.toml`, its three planted faults included, ends in SIGNOFF OPEN, every row met but the pending own row `col_isolation_return`. The pulse-echo and reset rows hold the kit's output cells from SPICE, so signoff labels them as on the schematic although the column in them is extracted.
+The column's rows are the project's own. The figures below come from `signoff run signoff/loirx_col.toml --only spec` on 2026-12-23, with the selected pixel at the far end of `col`. A whole `signoff run signoff/loirx_col.toml`, its two planted faults included, ends in SIGNOFF OPEN, every row met but the pending own row `col_isolation_return`. The pulse-echo and reset rows hold the kit's output cells from SPICE, so signoff labels them as on the schematic although the column in them is extracted.
 
 | Row | Limit | tt | sf_cold | fs_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
