@@ -74,7 +74,7 @@ The drawn core, 68 x 59 um under the 80 um PMUT, is shown below (`make datasheet
 
 ![Drawn core](doc/loirx_rx.png)
 
-The pending list `signoff/pending` holds no row, since every row is met and every part of the specification is built. Design review findings and the runs that cover them are in `doc/design_review.rst`, and design failures met on the way are in `doc/failures.rst`.
+Every row of the specification is met and every part of it is built. The pending list `signoff/pending` holds one own row of the column, `col_isolation_return`, with its figures and reason (section 3). Design review findings and the runs that cover them are in `doc/design_review.rst`, and design failures met on the way are in `doc/failures.rst`.
 
 ## 3 Column
 
