@@ -74,7 +74,7 @@ The sequencer ``loirx_seq`` has the inputs ``clk`` (19.2 MHz), ``rst_n`` (active
 3 Frame
 =======
 
-Idle is the safe state: ``tx`` low, shunt on, series switch off and SW2 closed. A ``start`` pulse begins a frame, and a ``start`` during a frame is ignored. A low ``rst_n`` turns ``tx`` and the series switch off at once, and the rest of the safe state follows the clock: the shunt closes on the third clock edge after ``rst_n`` falls and SW2 on the fifth, so the series switch is open for at least two cycles before the shunt closes. ``rst_n`` must therefore be held low for at least six clock cycles with the clock running, and at power-up the shunt and SW2 are unknown until then. With the clock stopped, a reset opens the series switch and stops the burst, and the other switches keep their state until the clock runs again. The events below are counted in clock cycles of 52.08 ns from the first rising edge of ``tx``.
+Idle is the safe state: ``tx`` low, shunt on, series switch off and SW2 closed. A ``start`` pulse begins a frame, and a ``start`` during a frame is ignored. A low ``rst_n`` turns ``tx`` and the series switch off at once, and the rest of the safe state follows the clock: the shunt closes on the third clock edge after ``rst_n`` falls and SW2 on the fifth, so the series switch is open for at least two cycles before the shunt closes. ``rst_n`` must therefore be held low for at least six clock cycles with the clock running, and at power-up the shunt and SW2 are unknown until then. A ``start`` is taken from the fifth clock edge after ``rst_n`` rises, and a ``start`` on an earlier edge is ignored. With the clock stopped, a reset opens the series switch and stops the burst, and the other switches keep their state until the clock runs again. The events below are counted in clock cycles of 52.08 ns from the first rising edge of ``tx``.
 
 .. list-table::
    :header-rows: 1
@@ -341,42 +341,30 @@ The LNA's NMOS is 24.4/0.35 um: at L 0.5 um the SNR at ss_hot was 26.67 dB, 0.33
 4.1 Supply rejection
 --------------------
 
-The self-biased LNA passes its supply to the output. The table gives each rail's transfer to ``out`` at 2.4 MHz over the signal gain from the PMUT source, and the white rail noise density over 1.9 to 2.9 MHz that would add 2 uVrms at the source, from the ``psr`` bench of the same run.
+The self-biased LNA passes its supply to the output. The table gives the white rail noise density over 1.9 to 2.9 MHz that would add 2 uVrms at the source, from the ``psr`` bench of the run of section 4 (``signoff run signoff/loirx.toml --only spec``, 2026-12-23).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 20 40 40
 
    * - Corner
-     - vdd over signal
-     - vddhv over signal
      - vdd noise for 2 uVrms (nV/rtHz)
      - vddhv noise for 2 uVrms (nV/rtHz)
    * - tt
-     - 0.595
-     - 20.73
-     - 16,730
-     - 48.0
+     - 7.31
+     - 18.35
    * - sf_cold
-     - 0.329
-     - 21.18
-     - 12,010
-     - 45.1
+     - 6.80
+     - 18.33
    * - fs_cold
-     - 0.506
-     - 20.80
-     - 16,180
-     - 47.7
+     - 7.83
+     - 18.31
    * - ss_hot
-     - 0.497
-     - 20.76
-     - 14,730
-     - 46.8
+     - 7.27
+     - 18.70
    * - ff_hot
-     - 0.884
-     - 19.31
-     - 17,000
-     - 48.1
+     - 6.58
+     - 18.06
 
 The supplies must therefore stay below 4.5 nV/rtHz on vdd and 15 nV/rtHz on vddhv across 1.9 to 2.9 MHz, which keeps each rail's share under 2 uVrms at the source at every corner. Both limits are the project's own rows (``rail_noise_vdd``, ``rail_noise_vddhv``), so a change that passes more of a rail fails sign-off before this page is wrong.
 
@@ -771,7 +759,7 @@ The column has the pins below. The frame signals are shared by every pixel, and 
      - input
      - the frame's switch controls, shared
 
-The column sequencer ``loirx_col_seq`` samples a 3-bit row address ``row`` with an accepted ``start`` and raises that row's select at once. After a wake interval of 16 cycles (833 ns), in which the selected LNA powers up with SW2 closed, the burst begins, and every later event falls on the cycle of the channel's frame in section 3. The select falls one cycle after the shunt closes at the frame's end, so it changes only while the frame signals are in the safe state. A ``start`` during a frame and its address are ignored. Reset takes the order of section 3, and releases the row on the sixth clock edge after ``rst_n`` falls, with every frame signal already safe.
+The column sequencer ``loirx_col_seq`` samples a 3-bit row address ``row`` with an accepted ``start`` and raises that row's select at once. After a wake interval of 16 cycles (833 ns), in which the selected LNA powers up with SW2 closed, the burst begins, and every later event falls on the cycle of the channel's frame in section 3. The select falls one cycle after the shunt closes at the frame's end, so it changes only while the frame signals are in the safe state. A ``start`` during a frame and its address are ignored. Reset takes the order of section 3, and releases the row on the sixth clock edge after ``rst_n`` falls, with every frame signal already safe. As in section 3, a ``start`` is taken from the fifth clock edge after ``rst_n`` rises, and a ``start`` on an earlier edge is ignored with its address.
 
 The table gives the column's rows, the project's own, from ``signoff run signoff/loirx_col.toml --only spec`` on 2026-12-23 on the extracted column, with the selected pixel at the far end of ``col``. The pulse-echo and reset rows hold the kit's output cells from SPICE, so signoff labels them schematic although the column in them is extracted.
 

@@ -297,6 +297,11 @@ The fourth round read the drawn column as an integrator meets it, with its rails
      - low
      - ff at -20 C and 1.98 V is a crossing of both the channel and the column. Where the receive loop does not cross, the row takes the margin at the loop gain's peak, with the peak beside it.
      - ``loop`` at every corner: 165.4 and 166.6 degrees at the peak at tt and ff_hot (-0.12 and -3.06 dB), 135.9 degrees or more where it crosses. ``make crossings`` at ff, -20 C, 1.98 V: 56.9 degrees on the channel (54.1 before the LNA's NMOS went to 0.35 um), and 68.4 degrees on the column (``col_loop``)
+   * - R51
+     - The supply-rejection table repeated the output-range table, and no section said when a ``start`` follows reset.
+     - low
+     - The table takes the ``psr`` run's rail noise; sections 3 and 7 give the fifth edge after ``rst_n`` rises.
+     - ``rail_noise_vdd``, ``rail_noise_vddhv``; the edge read from the RTL
 
 2 Budgets not met
 =================
